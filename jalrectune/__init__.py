@@ -1,0 +1,1 @@
+"""jalrectune: benches, measurements and command-line tools of the harvester macro."""

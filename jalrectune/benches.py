@@ -1,0 +1,60 @@
+"""Command benches of the sign-off configuration: python3 -m jalrectune.benches NAME."""
+
+import math
+import sys
+
+from . import antenna, harvest, measure, spice
+
+
+def harvest_row(pav_dbm, vstore, tag):
+    """Best code and storage current by transistor runs.
+
+    Until the model exists the best code comes from the rectifier's simulated input admittance (resonance),
+    refined by transistor runs at the neighbouring codes.
+    """
+    runner = spice.Runner()
+    best, guess, step, points = harvest.search_best(runner, pav_dbm, vstore, tag=tag)
+    figures = harvest.report(best, guess, step, points, pav_dbm, vstore)
+    # PCE ceiling of a clamping rectifier, against the swing at which its stages conduct
+    figures["pce_ceiling_pct"] = 24 - 7.6 * best.swing
+    harvest.print_figures(figures)
+
+
+def tuning_range():
+    """Resonance codes at antenna inductance +8% and -8%, with the rectifier's input capacitance at -15 dBm."""
+    runner = spice.Runner()
+    _, step = harvest.bank_step(runner)
+    first = harvest.run(runner, 25, -15, 1.2, tag="tuning")
+    guess = min(63, max(0, round(harvest.predicted_code(first, step))))
+    point = harvest.run(runner, guess, -15, 1.2, tag="tuning") if guess != 25 else first
+    frequency = antenna.FREQUENCY
+    load = point.rectifier.real + point.bank.real
+    at_code = measure.capacitance(point.rectifier + point.bank, frequency)
+    figures = {"c_rect_ff": measure.capacitance(point.rectifier, frequency) * 1e15, "step_ff": step * 1e15}
+    for label, scale in (("nominal", 1.0), ("plus8", 1.08), ("minus8", 0.92)):
+        needed = antenna.resonant_capacitance(load, antenna.INDUCTANCE * scale)
+        figures[f"code_{label}"] = point.code + (needed - at_code) / step
+    figures["spare_low_codes"] = float(math.floor(figures["code_plus8"]))
+    figures["spare_high_codes"] = float(63 - math.ceil(figures["code_minus8"]))
+    harvest.print_figures(figures)
+
+
+def main(argv):
+    benches = {
+        "harvest": lambda: harvest_row(-15, 1.2, "harvest"),
+        "pce": lambda: harvest_row(-10, 1.2, "pce"),
+        "low_power": lambda: harvest_row(-20, 1.0, "low_power"),
+        "tuning_range": tuning_range,
+    }
+    if len(argv) != 2 or argv[1] not in benches:
+        print(f"usage: python3 -m jalrectune.benches {{{','.join(benches)}}}", file=sys.stderr)
+        return 2
+    if not spice.under_signoff():
+        print("these benches run under the sign-off command, which sets SIGNOFF_HEADER", file=sys.stderr)
+        return 2
+    benches[argv[1]]()
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,98 @@
+"""Measurements on simulated waveforms: phasors, admittance, step rises, settling and best codes."""
+
+import math
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """The waveform cannot give the figure asked for."""
+
+
+def _checked(times, values):
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape or times.size < 8:
+        raise MeasureError("a waveform needs matching time and value arrays of at least 8 points")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasureError("the waveform holds a value that is not finite")
+    if np.any(np.diff(times) <= 0):
+        raise MeasureError("the time axis does not increase")
+    return times, values
+
+
+def phasor(times, values, frequency, periods=None):
+    """Complex amplitude of the component at frequency, over a whole number of periods that end at the last point.
+
+    The waveform is resampled on an even grid, so ngspice's uneven time steps do no harm.
+    """
+    times, values = _checked(times, values)
+    period = 1 / frequency
+    count = int((times[-1] - times[0]) // period) if periods is None else periods
+    if count < 1 or count * period > times[-1] - times[0] + 1e-15:
+        raise MeasureError(f"the waveform is shorter than {max(count, 1)} periods")
+    points = 64 * count
+    grid = times[-1] - count * period + np.arange(points) * (count * period / points)
+    samples = np.interp(grid, times, values)
+    return 2 * np.mean(samples * np.exp(-2j * math.pi * frequency * grid))
+
+
+def admittance(times, voltage, current, frequency, periods=None):
+    """Y = I / V at one frequency, from a voltage across a port and the current into it."""
+    volts = phasor(times, voltage, frequency, periods)
+    if abs(volts) == 0:
+        raise MeasureError("the voltage has no component at that frequency")
+    return phasor(times, current, frequency, periods) / volts
+
+
+def capacitance(value, frequency):
+    """Shunt capacitance of an admittance."""
+    return value.imag / (2 * math.pi * frequency)
+
+
+def step_rises(times, storage, edges, delay=0.0):
+    """Rise of storage over each step, from each edge plus delay to the next edge."""
+    times, storage = _checked(times, storage)
+    edges = np.asarray(edges, dtype=float)
+    if edges.size < 2 or np.any(np.diff(edges) <= 0):
+        raise MeasureError("at least two increasing step edges are needed")
+    if edges[0] + delay < times[0] or edges[-1] > times[-1]:
+        raise MeasureError("a step edge lies outside the waveform")
+    starts = np.interp(edges[:-1] + delay, times, storage)
+    ends = np.interp(edges[1:], times, storage)
+    return ends - starts
+
+
+def settle_steps(codes, best, window=2):
+    """Steps until the code stays within window codes of best for the rest of the record.
+
+    codes[0] is the code before the first step. The record must end settled for the count to mean anything,
+    so a record whose last code is outside the window gives the number of steps plus one.
+    """
+    codes = list(codes)
+    if not codes:
+        raise MeasureError("no codes were logged")
+    if any(not isinstance(code, (int, np.integer)) for code in codes):
+        raise MeasureError("codes must be whole numbers")
+    outside = [index for index, code in enumerate(codes) if abs(code - best) > window]
+    if not outside:
+        return 0
+    return outside[-1] + 1
+
+
+def best_code(currents):
+    """(code, current) of the largest current in a {code: current} table."""
+    if not currents:
+        raise MeasureError("no code was simulated")
+    for code, current in currents.items():
+        if not isinstance(current, float) or not math.isfinite(current):
+            raise MeasureError(f"code {code} has no finite current")
+    code = max(currents, key=lambda key: (currents[key], -key))
+    return code, currents[code]
+
+
+def resonance_code(needed, at_zero, step, codes=64):
+    """Fractional code at which the bank reaches the capacitance needed."""
+    if step <= 0:
+        raise MeasureError("the bank step must be positive")
+    return (needed - at_zero) / step
