@@ -3,7 +3,8 @@
 // previous one, and we keep stepping the same way while the rise grows and reverse when it falls. The code
 // holds while the rise is too small to judge (rise_ok low) or the limiter is clamping, and after a hold the
 // search measures one step at the held code before it moves again. While ready is low the code follows
-// start_code, and the 6-bit counter saturates at 0 and 63 by reversing there, so it never wraps.
+// start_code, and the 6-bit counter saturates at 0 and 63 by reversing there, so it never wraps. Every
+// register loads on a clock edge while ready is low, because the code mux already holds the bank without a clock.
 
 module search (
     input  logic       clk,
@@ -39,7 +40,7 @@ module search (
   assign at_end = go_up ? (count == 6'd63) : (count == 6'd0);
 
   // phase and direction
-  always_ff @(negedge clk or negedge ready) begin
+  always_ff @(negedge clk) begin
     if (!ready) begin
       phase <= MEASURE;
       up    <= 1'b1;

@@ -5,14 +5,21 @@ module search_cosim (
     output logic [5:0]  outputs
 );
 
+  // d_cosim puts the first node of each vector on its highest bit, so the pins are numbered in reverse.
+  logic [10:0] pins;
+  logic [5:0]  code;
+
+  assign pins    = {<<{inputs}};
+  assign outputs = {<<{code}};
+
   search core (
-      .clk       (inputs[0]),
-      .ready     (inputs[1]),
-      .grew      (inputs[2]),
-      .rise_ok   (inputs[3]),
-      .clamp     (inputs[4]),
-      .start_code(inputs[10:5]),
-      .code      (outputs)
+      .clk       (pins[0]),
+      .ready     (pins[1]),
+      .grew      (pins[2]),
+      .rise_ok   (pins[3]),
+      .clamp     (pins[4]),
+      .start_code(pins[10:5]),
+      .code      (code)
   );
 
 endmodule

@@ -1,0 +1,180 @@
+"""Whole-circuit search runs: antenna, every analog block as transistors, and the logic through d_cosim.
+
+python -m jalrectune.search --speed fast --pav -10 --start +5 [--corner tt] [--temp 27]
+"""
+
+import argparse
+import dataclasses
+import math
+import sys
+
+import numpy as np
+
+from . import antenna, harvest, measure, spice
+
+PERIOD = {"fast": 500e-9}
+SETTLE = 1e-6
+STEPS = 12
+START_DELAY = 25e-9
+STORAGE = 250e-12
+LOAD = 1e6
+PRECHARGE = 1.45
+LOGGED = ["v(vstore)", "v(clk)", "v(ready)", "v(rf_p)", "v(rf_n)", "i(vmacro)"] + [f"v(c{bit})" for bit in range(6)]
+
+
+@dataclasses.dataclass
+class Step:
+    time: float
+    code: int
+    rise: float
+    storage: float
+    macro_current: float
+    common_mode: float
+    ready: bool
+
+
+def deck(pav_dbm, start_code, period, steps=STEPS):
+    length = SETTLE + steps * period
+    amplitude = antenna.source_amplitude(pav_dbm)
+    ties = " ".join("vstore" if (start_code >> bit) & 1 else "0" for bit in range(6))
+    return f"""
+* antenna
+va ant_p rf_n sin(0 {amplitude:.6g} {antenna.FREQUENCY:g})
+ra ant_p ant_x {antenna.RESISTANCE:g}
+la ant_x rf_p {antenna.INDUCTANCE:.6g}
+
+* harvester, start code tied by the user to storage or ground
+xdut rf_p rf_n vstore_pin 0 clk vref ibias 0 {ties} c0 c1 c2 c3 c4 c5 ready jalrectune
+vmacro vstore_pin vstore 0
+
+* storage and user load
+cstore vstore 0 {STORAGE:g}
+rload vstore 0 {LOAD:g}
+.ic v(vstore)={PRECHARGE}
+
+* bench clock, buffered on storage so that it swings 0 to storage with real edges
+vclk_src clk_src 0 pulse(0 1.8 {period / 2:g} 2n 2n {period / 2 - 2e-9:g} {period:g})
+rclk clk_src clk_in 1k
+xclk clk_in 0 0 vstore vstore clk sky130_fd_sc_hd__buf_4
+
+* bench reference and bias
+vref_src vref_src 0 0.4625
+rref vref_src vref 10k
+ibias 0 ibias 5n
+
+.tran 20p {length:g} 0 20p
+.control
+set num_threads=1
+save {' '.join(LOGGED)}
+run
+wrdata whole.txt {' '.join(LOGGED)}
+.endc
+"""
+
+
+def read(runner, period, steps=STEPS):
+    """One Step for each falling clock edge from the first one that finds ready high."""
+    times, columns = spice.read_table(runner.folder / "whole.txt", len(LOGGED))
+    named = dict(zip(LOGGED, columns))
+    storage = named["v(vstore)"]
+
+    def high(name, time):
+        return np.interp(time, times, named[name]) > np.interp(time, times, storage) / 2
+
+    edges = period * np.arange(1, int(times[-1] / period) + 1)
+    released = [edge for edge in edges if high("v(ready)", edge - 1e-9)]
+    if not released:
+        raise measure.MeasureError("the monitor never released the logic during the run")
+    edges = edges[edges >= released[0]][:steps + 1]
+    if len(edges) < 3:
+        raise measure.MeasureError("the logic was released too late for two steps to be measured")
+    rises = measure.step_rises(times, storage, edges, START_DELAY)
+    record = []
+    for index, edge in enumerate(edges[:-1]):
+        # the code applied on this falling edge, read at the end of its step
+        sample = edges[index + 1] - 1e-9
+        code = sum(high(f"v(c{bit})", sample) << bit for bit in range(6))
+        window = (times >= edge) & (times < edges[index + 1])
+        record.append(Step(edge, int(code), rises[index], float(np.interp(sample, times, storage)),
+                           float(np.mean(named["i(vmacro)"][window])),
+                           float(np.mean((named["v(rf_p)"][window] + named["v(rf_n)"][window]) / 2)),
+                           bool(high("v(ready)", sample))))
+    return record
+
+
+def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="search"):
+    period = PERIOD[speed]
+    runner.run(tag, deck(pav_dbm, start_code, period, steps), parents=("bank", "jalrectune"))
+    return read(runner, period, steps)
+
+
+def midway(record):
+    return record[len(record) // 2].storage
+
+
+def settle_figures(record, best, start_code):
+    codes = [start_code] + [step.code for step in record]
+    return {
+        "settle_steps": float(measure.settle_steps(codes, best)),
+        "best_static_code": best,
+        "start_code": start_code,
+        "final_code": record[-1].code,
+        "midway_v": midway(record),
+        "steps_run": len(record),
+    }
+
+
+def print_record(record):
+    print(f"{'step':>4} {'code':>4} {'rise mV':>8} {'storage V':>9} {'macro uA':>9} {'rf cm mV':>8} ready")
+    for index, step in enumerate(record, 1):
+        print(f"{index:4d} {step.code:4d} {step.rise * 1e3:8.3f} {step.storage:9.4f} {step.macro_current * 1e6:9.3f} "
+              f"{step.common_mode * 1e3:8.2f} {int(step.ready)}")
+
+
+def parse_start(text):
+    try:
+        value = int(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"START must be a whole number of codes such as +5 or -5, not {text!r}") from None
+    if not -63 <= value <= 63:
+        raise argparse.ArgumentTypeError(f"START={text} lies beyond the 64-code range")
+    return value
+
+
+def parse_power(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"PAV must be a number in dBm, not {text!r}") from None
+    if not math.isfinite(value):
+        raise argparse.ArgumentTypeError(f"PAV must be a finite number in dBm, not {text!r}")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="make search", description=__doc__.split("\n")[0])
+    parser.add_argument("--speed", default="fast", choices=["fast", "slow"])
+    parser.add_argument("--pav", type=parse_power, default=-10.0, help="available power in dBm")
+    parser.add_argument("--start", type=parse_start, default=5, help="start offset from the best static code")
+    parser.add_argument("--corner", default="tt", choices=spice.PROCESSES)
+    parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--folder", default="build/runs/search")
+    args = parser.parse_args(argv)
+    if args.speed == "slow":
+        parser.error("SPEED=slow steps once a millisecond, too long for a transistor run; it belongs to the model, which is not built yet")
+    corner = spice.Corner(args.corner, args.corner, 1.8, args.temp)
+    runner = spice.Runner(args.folder, corner)
+    best, _, _, _ = harvest.search_best(runner, args.pav, PRECHARGE + 0.15, tag="static")
+    start_code = best.code + args.start
+    if not 0 <= start_code <= 63:
+        parser.error(f"START={args.start:+d} from the best static code {best.code} lies outside codes 0 to 63")
+    print(f"best static code {best.code} at {PRECHARGE + 0.15:.2f} V; starting at {start_code}")
+    record = whole_run(runner, args.pav, start_code, args.speed)
+    print_record(record)
+    figures = settle_figures(record, best.code, start_code)
+    harvest.print_figures(figures)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

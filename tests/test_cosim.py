@@ -1,0 +1,49 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from jalrectune import spice
+
+CASE = Path(__file__).parent / "cases" / "search_cosim.sp"
+LIBRARY = spice.ROOT / "build" / "cosim" / "search_cosim.so"
+
+
+def codes(tmp_path, start, grew=1.2, rise=1.2):
+    if not LIBRARY.exists():
+        pytest.fail(f"{LIBRARY} is missing: run make cosim first")
+    ties = "\n".join(f"vs{bit} s{bit} 0 {1.2 if (start >> bit) & 1 else 0}" for bit in range(6))
+    deck = CASE.read_text().replace("{library}", str(LIBRARY)).replace("{start}", ties)
+    deck = deck.replace("{grew}", str(grew)).replace("{rise}", str(rise))
+    (tmp_path / "case.sp").write_text(deck)
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout[-2000:]
+    found = [round(float(value)) for value in re.findall(r"(?m)^code_at\s*=\s*(\S+)", done.stdout)]
+    assert len(found) == 11, done.stdout[-2000:]
+    return found
+
+
+def test_start_code_then_one_step_a_clock(tmp_path):
+    # 1.0 us: ready low, the start code; 1.25 us: measure; then one step each falling edge
+    assert codes(tmp_path, 5) == [5, 5, 6, 7, 8, 9, 10, 11, 12, 13, 14]
+
+
+def test_the_start_code_bits_are_in_order(tmp_path):
+    assert codes(tmp_path, 0b100010)[:2] == [34, 34]
+
+
+def test_fall_reverses_the_direction(tmp_path):
+    # a rise that never grows reverses on every tracked step
+    assert codes(tmp_path, 40, grew=0) == [40, 40, 41, 40, 41, 40, 41, 40, 41, 40, 41]
+
+
+def test_saturates_at_the_top_without_wrapping(tmp_path):
+    found = codes(tmp_path, 61)
+    assert max(found) == 63
+    assert found[:6] == [61, 61, 62, 63, 62, 61]
+
+
+def test_holds_while_the_rise_is_too_small(tmp_path):
+    assert codes(tmp_path, 20, rise=0) == [20] * 11

@@ -1,0 +1,70 @@
+import subprocess
+import sys
+
+import pytest
+
+from jalrectune import gmid, search, spice, sweep
+
+
+def test_values_keep_numbers_and_drop_failed_measures():
+    log = "\n".join([
+        "i_store             =  6.117190e-06 from=  3.5e-07 to=  5e-07",
+        "const.c_low = 1.5e-13",
+        "ac2.q = 3.3e+03",
+        "rise = failed",
+        "meas tran gone avg i(vs) from=1 to=2 failed!",
+        "gone = 3.0",
+    ])
+    found = spice.values(log)
+    assert found["i_store"] == pytest.approx(6.11719e-6)
+    assert found["c_low"] == pytest.approx(1.5e-13)
+    assert found["q"] == pytest.approx(3.3e3)
+    assert "rise" not in found
+    assert "gone" not in found
+    with pytest.raises(spice.SpiceError):
+        spice.need(found, "i_store", "rise")
+
+
+def test_errors_are_found_in_a_log():
+    assert spice.errors("Error: measure  vpp  pp(TRIG) : no such vector as 'v(x)'")
+    assert spice.errors("doAnalyses: TRAN:  Timestep too small; time = 1e-9")
+    assert not spice.errors("i_store = 1e-6\nNote: Simulation executed from .control section")
+
+
+def test_gmid_refuses_unknown_devices_and_lengths():
+    with pytest.raises(gmid.UsageError, match="unknown device"):
+        gmid.check_size("nokit_nfet", 0.15, 1)
+    with pytest.raises(gmid.UsageError, match="no model bin for L"):
+        gmid.check_size("nfet_01v8_lvt", 0.1, 1)
+    gmid.check_size("nfet_01v8_lvt", 0.15, 1)
+    gmid.check_size("pfet_01v8", 0.5, 3)
+
+
+@pytest.mark.parametrize("arguments, words", [
+    (["--dev", "nokit_fet", "--L", "0.15"], "unknown device"),
+    (["--dev", "nfet_01v8_lvt", "--L", "0.1"], "no model bin"),
+])
+def test_gmid_command_exits_with_a_message(arguments, words):
+    done = subprocess.run([sys.executable, "-m", "jalrectune.gmid", *arguments], capture_output=True, text=True)
+    assert done.returncode != 0
+    assert words in done.stderr
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--corner", "nokit"], ["--pav", "minus ten"], ["--start", "+70"], ["--start", "five"], ["--speed", "slow"],
+])
+def test_search_refuses_bad_arguments_before_simulating(arguments, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        search.main([*arguments, "--folder", str(tmp_path)])
+    assert stop.value.code == 2
+    assert not any(tmp_path.iterdir())
+
+
+@pytest.mark.parametrize("arguments", [
+    ["--corner", "nokit"], ["--corner", "tt", "--pav", "x"], ["--corner", "tt", "--codes", "60:70"], ["--corner", "tt", "--temp", "500"],
+])
+def test_sweep_refuses_bad_arguments_before_simulating(arguments, tmp_path):
+    with pytest.raises(SystemExit) as stop:
+        sweep.main([*arguments, "--folder", str(tmp_path)])
+    assert stop.value.code == 2
+    assert not any(tmp_path.iterdir())
