@@ -3,7 +3,7 @@
 import math
 import sys
 
-from . import antenna, harvest, measure, spice
+from . import antenna, harvest, measure, search, spice
 
 
 def harvest_row(pav_dbm, vstore, tag):
@@ -39,12 +39,35 @@ def tuning_range():
     harvest.print_figures(figures)
 
 
+def search_row():
+    """Fast mode at -10 dBm from five codes above the best static code, then the settle count.
+
+    The best static code is found by transistor runs with storage held at the midway voltage of the run. The run's
+    midway voltage is only known afterwards, so the static search is made at the planned 1.60 V first and made again
+    at the measured midway voltage when that differs by more than 20 mV.
+    """
+    runner = spice.Runner()
+    planned = search.PRECHARGE + 0.15
+    best, _, _, _ = harvest.search_best(runner, -10, planned, tag="static")
+    start_code = best.code + 5 if best.code + 5 <= 63 else best.code - 5
+    record = search.whole_run(runner, -10, start_code)
+    search.print_record(record)
+    middle = search.midway(record)
+    if abs(middle - planned) > 0.02:
+        best, _, _, _ = harvest.search_best(runner, -10, middle, first_code=best.code, tag="static_midway")
+    figures = search.settle_figures(record, best.code, start_code)
+    figures["static_current_ua"] = best.current * 1e6
+    figures["peak_storage_v"] = max(step.storage for step in record)
+    harvest.print_figures(figures)
+
+
 def main(argv):
     benches = {
         "harvest": lambda: harvest_row(-15, 1.2, "harvest"),
         "pce": lambda: harvest_row(-10, 1.2, "pce"),
         "low_power": lambda: harvest_row(-20, 1.0, "low_power"),
         "tuning_range": tuning_range,
+        "search": search_row,
     }
     if len(argv) != 2 or argv[1] not in benches:
         print(f"usage: python3 -m jalrectune.benches {{{','.join(benches)}}}", file=sys.stderr)

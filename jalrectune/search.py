@@ -50,7 +50,9 @@ vmacro vstore_pin vstore 0
 * storage and user load
 cstore vstore 0 {STORAGE:g}
 rload vstore 0 {LOAD:g}
-.ic v(vstore)={PRECHARGE}
+* The whole circuit has no DC solution that ngspice finds (latches, and the logic behind its bridges), so the run
+* starts from these values with every other node at zero.
+.ic v(vstore)={PRECHARGE} {' '.join(f"v(xdut.xrect.s{stage})={PRECHARGE * stage / 5:.4g}" for stage in range(1, 5))}
 
 * bench clock, buffered on storage so that it swings 0 to storage with real edges
 vclk_src clk_src 0 pulse(0 1.8 {period / 2:g} 2n 2n {period / 2 - 2e-9:g} {period:g})
@@ -62,7 +64,7 @@ vref_src vref_src 0 0.4625
 rref vref_src vref 10k
 ibias 0 ibias 5n
 
-.tran 20p {length:g} 0 20p
+.tran 20p {length:g} 0 20p uic
 .control
 set num_threads=1
 save {' '.join(LOGGED)}

@@ -1,0 +1,44 @@
+import numpy as np
+import pytest
+
+from jalrectune import measure, startup
+
+
+def waveforms(release_at=3e-6, code_changes=(), end_ready=True):
+    times = np.linspace(0, 5e-6, 5001)
+    storage = np.minimum(1.6, times / 3e-6 * 1.45)
+    ready = np.where(times >= release_at, storage, 0.0)
+    if not end_ready:
+        ready[-10:] = 0.0
+    code = np.full(times.size, 25)
+    for when, value in code_changes:
+        code[times >= when] = value
+    bits = [np.where((code >> index) & 1, storage, 0.0) for index in range(6)]
+    return times, storage, ready, bits
+
+
+def test_clean_release_counts_no_early_steps():
+    found = startup.figures(*waveforms())
+    assert found["released"] == 1
+    assert found["early_steps"] == 0
+    assert found["release_v"] == pytest.approx(1.45, abs=0.01)
+    assert found["ready_pulses"] == 1
+
+
+def test_code_changes_before_release_are_counted_and_after_are_not():
+    found = startup.figures(*waveforms(code_changes=[(1.5e-6, 26), (2e-6, 24), (4e-6, 23)]))
+    assert found["early_steps"] == 2
+    assert found["final_code"] == 23
+
+
+def test_no_release_and_a_dropped_ready():
+    found = startup.figures(*waveforms(release_at=9e-6))
+    assert found["released"] == 0
+    found = startup.figures(*waveforms(end_ready=False))
+    assert found["released"] == 0
+
+
+def test_missing_bits_fail():
+    times, storage, ready, bits = waveforms()
+    with pytest.raises(measure.MeasureError):
+        startup.figures(times, storage, ready, bits[:5])
