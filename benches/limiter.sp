@@ -1,0 +1,58 @@
+* limiter onset and clamp voltages, quiescent and standby current
+.include ../circuits/limiter.sp
+
+* storage is forced through vforce; the divider current is metered apart in vsense
+vforce vs 0 dc 1.7
+vpin vs vstore dc 0
+vsense vs sense dc 0
+xdut vstore sense vref ibias clamp half 0 limiter
+
+* bench reference and bias
+vref_src vref_in 0 dc 0.4625
+rref vref_in vref 10k
+ibias_src ibias 0 dc -5n
+
+* next stages: search logic input on clamp, power-on detector gate on half
+xlp clamp_b clamp vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlh 0 half 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* idle copies at 1.2 V and at the corner's storage voltage
+vidle1 vi1 0 dc 1.2
+xidle1 vi1 vi1 vref ibias1 clamp1 half1 0 limiter
+ibias1_src ibias1 0 dc -5n
+vidle2 vi2 0 dc {vdd}
+xidle2 vi2 vi2 vref ibias2 clamp2 half2 0 limiter
+ibias2_src ibias2 0 dc -5n
+cidle1 clamp1 0 2f
+cidle2 clamp2 0 2f
+
+.control
+set num_threads=1
+
+* Shunt current is taken as the vstore pin current less its value at 1.70 V,
+* where the shunt is off and only the mirrored bias currents flow. The
+* divider runs from sense, so its current never enters the figure.
+let onset_v = -1
+let clamp_v = -1
+dc vforce 1.70 2.00 0.5m
+let ipin = i(vpin)
+let iq = ipin[0]
+let ishunt = ipin - iq
+meas dc v_onset when ishunt=100n cross=1
+meas dc v_clamp when ishunt=100u cross=1
+let onset_v = v_onset
+let clamp_v = v_clamp
+let iq_na = iq * 1e9
+print onset_v clamp_v iq_na
+
+* idle current from a transient, since the operating point can hide a stuck node
+tran 10n 20u
+meas tran i_idle1 avg i(vidle1) from=10u to=20u
+meas tran i_idle2 avg i(vidle2) from=10u to=20u
+let standby_na = -i_idle1 * 1e9
+let standby_nw = standby_na * 1.2
+let idle_vdd_na = -i_idle2 * 1e9
+print standby_na standby_nw idle_vdd_na
+.endc
+.end

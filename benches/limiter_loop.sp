@@ -1,0 +1,76 @@
+* limiter loop gain, broken at sense by voltage injection
+.include ../circuits/limiter.sp
+
+* Storage is fed by a Thevenin stand-in for the rectifier (2.6 V behind a
+* resistance chosen for each shunt current) and the 1 Mohm user load. The
+* rectifier is what feeds storage, so this source and not an ideal current is
+* the right one for the loop. The injected source sits between vstore and
+* sense, where the divider input is far stiffer than the storage node, so
+* T = -v(vstore)/v(sense).
+vsrc src 0 dc 2.6
+rsrc src vstore 378k
+rload vstore 0 1meg
+cstore vstore 0 20p
+vinj sense vstore dc 0 ac 1
+xdut vstore sense vref ibias clamp half 0 limiter
+
+* bench reference and bias
+vref_src vref_in 0 dc 0.4625
+rref vref_in vref 10k
+ibias_src ibias 0 dc -5n
+
+* next stages
+xlp clamp_b clamp vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlh 0 half 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* The operating point starts from a high flag. A flag resting mid-level, with
+* the next stage's crowbar current taking the feed, is a second solution that
+* the hysteresis makes unstable, and the AC analysis must not start from it.
+.nodeset v(clamp)=1.9
+
+.control
+set num_threads=1
+set units=degree
+let worst = 1000
+
+* The source resistance is set twice from the solved storage voltage, so that
+* the shunt carries its nominal current at every corner. The 1 Mohm load and
+* about 6 nA of quiescent draw are added to it.
+foreach ishunt 100n 10u 100u
+  foreach cs 20p 250p 10n 450n
+    alter cstore c = $cs
+    let vguess = 1.855
+    let pass = 0
+    while pass < 3
+      let rs = (2.6 - vguess) / ($ishunt + vguess / 1meg + 6n)
+      alter rsrc r = $&rs
+      op
+      let vguess = v(vstore)
+      let pass = pass + 1
+    end
+    let vstore_dc = v(vstore)
+    echo "vstore_{$ishunt}_{$cs} = $&vstore_dc"
+
+    ac dec 40 1m 1g
+    let loop = -v(vstore) / v(sense)
+    let mag = db(loop)
+    let phase = cph(loop)
+    let fc = -1
+    meas ac fc when mag=0 fall=1
+    let pm = -999
+    if fc > 0
+      meas ac pc find phase at=fc
+      let pm = 180 + pc
+    end
+    echo "pm_{$ishunt}_{$cs} = $&pm"
+    if pm < worst
+      let const.worst = pm
+    end
+  end
+end
+
+let phase_margin_deg = worst
+print phase_margin_deg
+.endc
+.end

@@ -1,0 +1,97 @@
+* limiter transients: charge from zero, RF removed while clamping, feed stepped near onset
+.include ../circuits/limiter.sp
+
+* The rectifier at -10 dBm is stood in for by 2.6 V behind 50 kohm, which is
+* close to its output near 1.9 V, with the 1 Mohm user load on storage.
+
+* 20 pF from zero
+vrf20 rf20 0 pulse(0 2.6 10n 2n 2n 1 2)
+rrf20 rf20 vs20 50k
+rload20 vs20 0 1meg
+cs20 vs20 0 20p
+x20 vs20 vs20 vref ibias20 clamp20 half20 0 limiter
+ib20 ibias20 0 dc -5n
+
+* 250 pF from zero
+vrf250 rf250 0 pulse(0 2.6 10n 2n 2n 1 2)
+rrf250 rf250 vs250 50k
+rload250 vs250 0 1meg
+cs250 vs250 0 250p
+x250 vs250 vs250 vref ibias250 clamp250 half250 0 limiter
+ib250 ibias250 0 dc -5n
+
+* The feed below can only source current, as a rectifier does, so that
+* removing RF leaves storage to the limiter and the load. It is 2.6 V behind
+* 7.3 kohm, about 100 uA of shunt current at the clamp.
+vfeed feed 0 pwl(0 2.6 30u 2.6 30.002u 0)
+vcycle cycle 0 pwl(0 2.6 30u 2.6 30.002u 0 130u 0 130.002u 2.6)
+
+* RF off at 100 uA into 20 pF, without the user load, so that the droop is the
+* shunt's own
+boff 0 vsoff i = max(v(feed) - v(vsoff), 0) / 7.3k
+csoff vsoff 0 20p
+xoff vsoff vsoff vref ibiasoff clampoff halfoff 0 limiter
+iboff ibiasoff 0 dc -5n
+
+* RF off for 100 us with the user load, so that storage runs down to near zero
+* with the gate charged, then back on
+bcol 0 vscol i = max(v(cycle) - v(vscol), 0) / 7.3k
+rloadcol vscol 0 1meg
+cscol vscol 0 20p
+xcol vscol vscol vref ibiascol clampcol halfcol 0 limiter
+ibcol ibiascol 0 dc -5n
+
+* Feed conductance stepped from 2.5 uS (storage just below onset) to 137 uS
+* (100 uA of shunt current) over 20 us
+vstep gstep 0 pwl(0 2.5u 100u 2.5u 120u 137u)
+bstep 0 vsstep i = max(2.6 - v(vsstep), 0) * v(gstep)
+rloadstep vsstep 0 1meg
+csstep vsstep 0 20p
+xstep vsstep vsstep vref ibiasstep clampstep halfstep 0 limiter
+ibstep ibiasstep 0 dc -5n
+
+* bench reference
+vref_src vref_in 0 dc 0.4625
+rref vref_in vref 10k
+
+* next stages on clamp and half
+xlp20 cb20 clamp20 vs20 vs20 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln20 cb20 clamp20 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlh20 0 half20 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlp250 cb250 clamp250 vs250 vs250 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xln250 cb250 clamp250 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlh250 0 half250 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpoff cboff clampoff vsoff vsoff sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnoff cboff clampoff 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlhoff 0 halfoff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpcol cbcol clampcol vscol vscol sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlncol cbcol clampcol 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlhcol 0 halfcol 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlpstep cbstep clampstep vsstep vsstep sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlnstep cbstep clampstep 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+xlhstep 0 halfstep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+.control
+set num_threads=1
+save vs20 vs250 vsoff vscol vsstep
+tran 5n 250u
+
+* charge from zero
+meas tran peak_v_20p max v(vs20)
+meas tran peak_v_250p max v(vs250)
+
+* RF off
+meas tran v_before find v(vsoff) at=29.9u
+meas tran droop_v min v(vsoff) from=30u to=250u
+let fall_mv = (v_before - droop_v) * 1000
+print fall_mv
+
+* back from near zero
+meas tran collapse_v min v(vscol) from=30u to=130u
+meas tran recover_v find v(vscol) at=249u
+
+* step near onset
+meas tran step_start_v find v(vsstep) at=99u
+meas tran peak_v_step max v(vsstep) from=100u to=250u
+.endc
+.end
