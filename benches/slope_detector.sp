@@ -101,7 +101,7 @@ while k lt count
   meas tran v_end find v(store_fast) at=$&at_end
   meas tran g find v(grew_fast) at=$&at_read
   meas tran o find v(ok_fast) at=$&at_read
-  if v_start lt 0 or v_end lt 0 or g lt 0 or o lt 0 or at_start gt clock_rise or at_end gt at_read
+  if v_start lt 0 or v_end lt 0 or g lt -0.5 or o lt -0.5 or at_start gt clock_rise or at_end gt at_read
     let failed = failed + 1
   end
   let start_delay[k] = at_start - clock_fall
@@ -153,7 +153,7 @@ echo "smallest_resolved_uv = $&smallest_uv"
 let vdd_value = 0
 * a large maximum step; the clock edges are breakpoints and the taps are followed by the step control
 tran 1u 5.6m 0 20u
-meas tran vdd_value find v(supply_slow) at=1m
+meas tran vdd_value find v(store_slow) at=1m
 let failed = 0
 let count = 5
 let rise = vector(count)
@@ -172,7 +172,7 @@ while k lt count
   meas tran v_end find v(store_slow) at=$&at_end
   meas tran g find v(grew_slow) at=$&at_read
   meas tran o find v(ok_slow) at=$&at_read
-  if v_start lt 0 or v_end lt 0 or g lt 0 or o lt 0
+  if v_start lt 0 or v_end lt 0 or g lt -0.5 or o lt -0.5
     let failed = failed + 1
   end
   let rise[k] = v_end - v_start
@@ -206,7 +206,8 @@ end
 let wrong = wrong + 100*failed
 echo "wrong_decisions_slow = $&wrong"
 
-* droop of the rise held from window 2 until the compare at 4 ms
+* droop of the rise held from window 2, read after its compare has ended and
+* again just before the compare at 4 ms
 let bank_level = -1
 let as1 = -1
 let ae1 = -1
@@ -216,11 +217,11 @@ let as2 = -1
 let ae2 = -1
 let bs2 = -1
 let be2 = -1
-meas tran bank_level find v(xslow.bank) at=3000.3u
-meas tran as1 find v(xslow.hold_a_start) at=3000.3u
-meas tran ae1 find v(xslow.hold_a_end) at=3000.3u
-meas tran bs1 find v(xslow.hold_b_start) at=3000.3u
-meas tran be1 find v(xslow.hold_b_end) at=3000.3u
+meas tran bank_level find v(xslow.bank) at=3002u
+meas tran as1 find v(xslow.hold_a_start) at=3002u
+meas tran ae1 find v(xslow.hold_a_end) at=3002u
+meas tran bs1 find v(xslow.hold_b_start) at=3002u
+meas tran be1 find v(xslow.hold_b_end) at=3002u
 meas tran as2 find v(xslow.hold_a_start) at=3999u
 meas tran ae2 find v(xslow.hold_a_end) at=3999u
 meas tran bs2 find v(xslow.hold_b_start) at=3999u
@@ -234,7 +235,7 @@ else
 end
 let droop_uv = abs(held2 - held1)*1e6
 let held_uv = held1*1e6
-if bank_level lt 0 or held1 lt 5m
+if bank_level lt -0.5 or held1 lt 5m
   let droop_uv = 1e6
 end
 echo "held_rise_uv = $&held_uv"

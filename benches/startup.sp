@@ -13,8 +13,8 @@ xdut rf_p rf_n vstore 0 clk vref ibias 0 vstore 0 0 vstore vstore 0 c0 c1 c2 c3 
 * storage from zero
 cstore vstore 0 20p
 
-* bench clock at 2 MHz, buffered on storage so it grows with it
-vclk_src clk_src 0 pulse(0 1.8 250n 2n 2n 248n 500n)
+* bench clock at 2 MHz from the corner's supply, buffered on storage so it grows with it
+vclk_src clk_src 0 pulse(0 {vdd} 250n 2n 2n 248n 500n)
 rclk clk_src clk_in 1k
 xclk clk_in 0 0 vstore vstore clk sky130_fd_sc_hd__buf_4
 

@@ -50,7 +50,7 @@ Results are from the schematic.
      - Monitor state while storage rises slowly: the hysteresis latch can power up set and release the logic early.
      - major
      - Unclocked power-on detector on the limiter's half tap holds the state reset and ready low.
-     - monitor_ramp bench with the latch preset both ways by .ic, counting ready pulses.
+     - monitor_ramp bench, from zero and from 0.5 V with the latch preset both ways by .ic: ready rises once and never before the upper threshold at tt, ss_cold and ff_hot; the detector releases between 0.87 and 0.94 V. Rows of our own.
    * - 8
      - The search run reaches the limiter near step 12, after which every rise collapses and the code wanders.
      - major

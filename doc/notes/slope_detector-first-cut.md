@@ -25,16 +25,19 @@ Each gate is grounded before it is connected to a hold node and is connected onl
 
 ## Results
 
-All figures come from the schematic with estimated wire loads. The fast bench feeds storage with a current into 250 pF and the 1 Mohm user load, climbing about 25 mV a step from 1.45 V. Each decision is judged against the rise actually simulated between the two release instants.
+All figures come from the schematic with estimated wire loads. The fast run feeds storage with a current into 250 pF and the 1 Mohm user load, climbing about 25 mV a step from 1.45 V. Each decision is judged against the rise actually simulated between the two release instants, so the 0.02 mV that the user load takes from each new rise is part of the test. The slow run holds storage at the corner's voltage between 1 kHz windows, and the standby draw is the average current of that copy. Every figure below is from `signoff sim signoff/jalrectune.toml slope_detector --corner CORNER` (and `slope_noise` for the noise).
 
-| figure | tt | command |
-|---|---|---|
-| wrong decisions, fast mode | 1 of 19 | `signoff sim signoff/jalrectune.toml slope_detector --corner tt` |
-| smallest rise difference resolved | 100 uV | same run |
-| start-sample delay | 36 ns | same run |
-| sampled noise, 3 sigma (estimate from .noise) | 732 uV | `signoff sim signoff/jalrectune.toml slope_noise --corner tt` |
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| wrong decisions, fast mode (of 19) | 2 | 0 | FF_WRONG |
+| smallest rise difference resolved | 101 uV | 87 uV | FF_SMALL |
+| wrong decisions, slow mode (of 7) | 1 | 1 | FF_SLOW |
+| droop of a held rise over 1 ms | 4.2 uV | 2.1 uV | FF_DROOP |
+| start-sample delay | 36.2 ns | 47.3 ns | FF_DELAY |
+| standby draw, 1 kHz | 17.6 nA (21.3 nW at 1.21 V) | 9.6 nA (10.6 nW at 1.11 V) | FF_STANDBY |
+| sampled noise, 3 sigma (estimate from .noise) | 743 uV | 879 uV | 7936 uV |
 
-The wrong decision is a fall of 0.10 mV read as a rise. The remaining systematic error is close to 0.1 mV and changes sign between the two banks.
+The wrong decisions at tt and in slow mode are all differences of about 0.1 mV, read with the wrong sign. The systematic error is therefore close to 0.1 mV, and its sign changes between the two banks and between the modes.
 
 ## Problems met on the way
 
@@ -56,10 +59,16 @@ The wrong decision is a fall of 0.10 mV read as a rise. The remaining systematic
 
 ## Open items
 
-The sampled noise estimate is 732 uV at 3 sigma against the 150 uV budget. The hold nodes contribute 31 uV (four samples on 14.8 pF). The rest comes from the comparator chain, whose first-stage gain is only 2.0 at 1.2 V, so the kT/C of the offset-storage capacitors (144 uV referred to the input) and the wideband noise of the drive into the latch (195 uV) are barely divided. A preamplifier with more gain and a band-limited output is needed, and its current is bounded by the draw in fast mode.
+**The allowed error exceeds the signal.** Adjacent rises near the peak differ by about 0.1 mV, while the budget allows 0.15 mV of error. The fast run shows that this case holds in the first cut. The hold capacitors were raised from the budgeted 5 to 7 pF to 14.8 pF, which brings the kT/C of the four samples in each comparison down to 31 uV, but the systematic error of the comparison is still about 0.1 mV and the comparator chain is far noisier than the hold nodes. The fix is not finished.
 
-In fast mode the two stages draw about 35 uA for 180 ns of every 500 ns step, about 12 uA on average. That is close to the net harvest at -10 dBm and would slow the storage climb in the search run.
+**Comparator noise.** The sampled noise estimate is 743 uV at 3 sigma at tt, against the 150 uV limit. The first-stage gain is only 2.0 at 1.2 V, so the kT/C of the offset-storage capacitors (144 uV referred to the input) and the wideband noise of the drive into the latch (199 uV) are barely divided. A preamplifier with more gain and a band-limited output is needed, and its current is bounded by the draw in fast mode.
 
-The hold switches are single short-channel nfets, not T-switches. The held nodes sit within tens of millivolts of `vss`, which is the reset rail, so the off switch sees only the storage change since release. A T-switch guard would have to follow the held voltage and needs a buffer.
+**Gain at 1.8 V.** At ff_hot the tail current and the resistor loads push the output common mode up to the input pair's source, and the first-stage gain falls to 0.5. The loads need a common-mode bias that does not scale with storage.
 
-Mismatch has not been simulated. The offset of the second stage and of the latch is divided only by the first-stage gain.
+**Fast-mode draw.** The two stages draw about 35 uA for 180 ns of every 500 ns step, about 12 uA on average. That is close to the net harvest at -10 dBm and would slow the storage climb in the search run.
+
+**Standby.** The typical standby draw is 21.3 nW at 1.21 V, just over the 20 nW allocation. About 8 nA is static leakage of the logic and the hold switches, and the rest is the switching charge of one compare (about 10 pC).
+
+**Hold switches.** The hold switches are single short-channel nfets, not T-switches. The held nodes sit within tens of millivolts of `vss`, which is the reset rail, so the off switch sees only the storage change since release. A T-switch guard would have to follow the held voltage and needs a buffer. The droop stays under 5 uV over 1 ms at tt and ss_cold.
+
+**Mismatch.** No mismatch run has been made. The offset of the second stage and of the latch is divided only by the first-stage gain.
