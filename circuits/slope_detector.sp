@@ -108,7 +108,7 @@ xc1 node vdd sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xc2 node vdd sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xc3 node vdd sky130_fd_pr__cap_mim_m3_1 w=43 l=43
 xc4 node vdd sky130_fd_pr__cap_mim_m3_1 w=43 l=43
-* short channel for a 6 ns reset; the node sits within tens of mV of vss, so it leaks under 1 pA at ff_hot
+* short channel for a 6 ns reset; when off it sees only the storage change since release
 xsw node reset vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cwire node vss 3f
 .ends slope_hold
@@ -132,7 +132,7 @@ xtail tail bias supply supply sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.3
 xin_p pre_n gate_p tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xin_n pre_p gate_n tail tail sky130_fd_pr__pfet_01v8_lvt w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
-* Resistor loads hold the output near 0.25 V at 1.45 V storage and under 0.4 V at 1.8 V,
+* Resistor loads hold the output near 0.25 V at 1.45 V storage,
 * below the input pair's source; the gain is about 2 at 1.2 V.
 xload_p pre_p vss vss sky130_fd_pr__res_high_po w=0.35 l=22
 xload_n pre_n vss vss sky130_fd_pr__res_high_po w=0.35 l=22

@@ -55,7 +55,7 @@ Results are from the schematic.
      - The search run reaches the limiter near step 12, after which every rise collapses and the code wanders.
      - major
      - The logic holds its code while clamp is high, and the best static code is taken at the run's midway voltage.
-     - Search bench logs storage, macro current and code at each step and takes the static code at the midway voltage. The ff_hot run with the limiter at its low 3 sigma onset is not run yet.
+     - Search bench logs storage, macro current and code at each step and takes the static code at the midway voltage. Its whole-circuit run does not finish within CI's limit yet; a run outside CI at tt never released the logic, because the first-cut detector draws more than the harvest. The ff_hot run with the limiter at its low 3 sigma onset is not run yet.
    * - 9
      - Tracking at 1 kHz: 1.3 mV rises at -15 dBm into 450 nF are below resolution, and hold-switch leakage at 70 C droops a held rise by several mV over 1 ms.
      - major

@@ -33,7 +33,30 @@ kit's models. None is from an extracted layout yet, and the envelope model does 
 figure is named beside it: `signoff sim signoff/jalrectune.toml BENCH --corner CORNER` (or the whole `signoff run`),
 and its folder under `build/signoff/` keeps the decks and logs.
 
-RESULTS_TABLE
+| row | figure | tt | ss_cold | ff_hot | limit | source and run |
+|---|---|---|---|---|---|---|
+| main function, -15 dBm into 1.2 V | storage current | 6.12 uA (code 25) | 5.60 uA (code 14) | 6.92 uA (code 39) | at least 1.2 uA | schematic; `signoff run`, bench harvest |
+| PCE, -10 dBm into 1.2 V | pce_pct | 18.9% | 18.0% | 20.1% | at least 15% | schematic; `signoff run`, bench pce |
+| tuning range, L -8% to +8% | spare codes low / high | 16 / 29 | 8 / 41 | 30 / 13 | at least 2 each | schematic; `signoff run`, bench tuning_range |
+| search, fast mode, -10 dBm | settle steps | not measured | not measured | not measured | at most 10 | schematic; the whole-circuit run outgrows the bench's 25 minutes (see pending) |
+| start-up, -10 dBm, 20 pF | released, early steps | not measured | not measured | not measured | 1, 0 | schematic; as above |
+| monitor thresholds, 3 sigma of 30 | error, worst of four | -22.8 to 9.1 mV | not run with samples | -28.4 to 5.6 mV | within 50 mV | schematic; `signoff sim ... monitor --samples 30` |
+| limiter onset at 100 nA, 3 sigma of 30 | storage voltage | 1.833 to 1.868 V | 1.832 to 1.867 V | 1.843 to 1.878 V | 1.80 to 1.90 V | schematic; `signoff run`, bench limiter |
+| limiter clamp at 100 uA, 3 sigma of 30 | storage voltage | 1.895 V | 1.890 V | 1.918 V | at most 1.95 V | schematic; `signoff run`, bench limiter |
+| limiter loop, 12 cases | worst phase margin | 54.6 deg | 49.3 deg | 61.2 deg | at least 45 deg | schematic; `signoff sim ... limiter_loop` |
+| standby, RF off, 1 kHz, 1.2 V | power | 42.2 nW | | | at most 100 nW | schematic; `signoff run`, bench standby |
+| limiter fast charge, 20 pF / 250 pF (our own) | peak storage | 1.838 / 1.776 V | 1.911 / 1.829 V | 1.775 / 1.760 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
+| limiter feed step (our own) | peak storage | 2.172 V | 2.147 V | 2.248 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
+| slope detector (our own) | wrong decisions of 19 | 2 | 0 | 9 | 0 | schematic; `signoff run`, bench slope_detector |
+| slope detector noise (our own) | 3 sigma, from .noise | 743 uV | 879 uV | 7936 uV | at most 150 uV | estimate from .noise; `signoff run`, bench slope_noise |
+| stretch: reverse leakage, 1.5 V, 70 C | current | 2.09 nA | 0.51 nA | 8.40 nA | at most 2 nA | schematic; `signoff run`, bench leakage |
+| stretch: -20 dBm into 1.0 V | storage current | 1.22 uA | | | at least 1.0 uA | schematic; `signoff run`, bench low_power |
+| model agreement | error | not built | | | at most 10% | the model is not built yet |
+
+The `signoff run` figures are from the clean-clone CI run of this revision. The monitor and loop figures were made with
+`signoff sim signoff/jalrectune.toml BENCH --corner CORNER`, because the sign-off command refuses those decks (see
+`signoff/pending`). The best code of the harvesting rows comes from the rectifier's simulated input admittance,
+refined by transistor runs at the neighbouring codes, until the model exists.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
 

@@ -29,21 +29,21 @@ All figures come from the schematic with estimated wire loads. The fast run feed
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| wrong decisions, fast mode (of 19) | 2 | 0 | FF_WRONG |
-| smallest rise difference resolved | 101 uV | 87 uV | FF_SMALL |
-| wrong decisions, slow mode (of 7) | 1 | 1 | FF_SLOW |
-| droop of a held rise over 1 ms | 4.2 uV | 2.1 uV | FF_DROOP |
-| start-sample delay | 36.2 ns | 47.3 ns | FF_DELAY |
-| standby draw, 1 kHz | 17.6 nA (21.3 nW at 1.21 V) | 9.6 nA (10.6 nW at 1.11 V) | FF_STANDBY |
+| wrong decisions, fast mode (of 19) | 2 | 0 | 9 |
+| smallest rise difference resolved | 101 uV | 87 uV | 118 uV |
+| wrong decisions, slow mode (of 7) | 1 | 1 | 4 |
+| droop of a held rise over 1 ms | 4.2 uV | 2.1 uV | 135 uV |
+| start-sample delay | 36.2 ns | 47.3 ns | 27.1 ns |
+| standby draw, 1 kHz | 17.6 nA (21.3 nW at 1.21 V) | 9.6 nA (10.6 nW at 1.11 V) | 1495 nA (2.7 uW at 1.81 V) |
 | sampled noise, 3 sigma (estimate from .noise) | 743 uV | 879 uV | 7936 uV |
 
-The wrong decisions at tt and in slow mode are all differences of about 0.1 mV, read with the wrong sign. The systematic error is therefore close to 0.1 mV, and its sign changes between the two banks and between the modes.
+The wrong decisions at tt and ss_cold are all differences of about 0.1 mV, read with the wrong sign. The systematic error is therefore close to 0.1 mV, and its sign changes between the two banks and between the modes. At ff_hot the first stage has almost no gain (see below), and half the decisions are wrong.
 
 ## Problems met on the way
 
 **Late compare taps reset the previous bank.** The RC taps are squared up by a long-channel inverter that first switched near 0.38 of storage, so a falling edge took twice as long as a rising one. The seven taps together took 280 ns to fall, longer than the 250 ns low phase. The reset of the previous bank, gated by the last tap, therefore fired at the next rising edge and wiped the rise it was holding. The compare taps are now cleared on the falling clock edge, and only the start tap times a falling edge.
 
-**No headroom for pfet_01v8 inputs.** At ss_cold the pfet_01v8 threshold is about 0.98 V at 0.5 um length, which leaves nothing of a 1.1 V supply for the tail. The input pairs and the bias use pfet_01v8_lvt. Diode-connected nfet loads then put the output common mode above the input pair's source, so the loads are poly resistors, sized to keep the output between 0.2 V (1.1 V storage) and 0.4 V (1.8 V storage).
+**No headroom for pfet_01v8 inputs.** At ss_cold the pfet_01v8 threshold is about 0.98 V at 0.5 um length, which leaves nothing of a 1.1 V supply for the tail. The input pairs and the bias use pfet_01v8_lvt. Diode-connected nfet loads then put the output common mode above the input pair's source, so the loads are poly resistors, sized for an output near 0.25 V at 1.45 V storage.
 
 **Autozero did not settle.** With diode loads boosted by a cross-coupled pair, the differential output time constant during autozero was 33 ns, because the offset-storage capacitors load the output to `vss`. The unsettled part appeared as a 1.5 mV offset after autozero. The resistor loads give 8 ns with 0.35 pF, and the autozero phase was lengthened to about 70 ns.
 
@@ -67,8 +67,10 @@ The wrong decisions at tt and in slow mode are all differences of about 0.1 mV, 
 
 **Fast-mode draw.** The two stages draw about 35 uA for 180 ns of every 500 ns step, about 12 uA on average. That is close to the net harvest at -10 dBm and would slow the storage climb in the search run.
 
+**Leakage at ff_hot.** The detector draws 1.5 uA at ff_hot between compares, mostly through the low-threshold pfets of the short delay cells and the tap inverters, and the held rise droops by 135 uV over 1 ms through the short-channel hold switches. Both need standard-threshold or longer devices, checked again at ss_cold for speed.
+
 **Standby.** The typical standby draw is 21.3 nW at 1.21 V, just over the 20 nW allocation. About 8 nA is static leakage of the logic and the hold switches, and the rest is the switching charge of one compare (about 10 pC).
 
-**Hold switches.** The hold switches are single short-channel nfets, not T-switches. The held nodes sit within tens of millivolts of `vss`, which is the reset rail, so the off switch sees only the storage change since release. A T-switch guard would have to follow the held voltage and needs a buffer. The droop stays under 5 uV over 1 ms at tt and ss_cold.
+**Hold switches.** The hold switches are single short-channel nfets, not T-switches. The held nodes sit within tens of millivolts of `vss`, which is the reset rail, so the off switch sees only the storage change since release. A T-switch guard would have to follow the held voltage and needs a buffer. The droop stays under 5 uV over 1 ms at tt and ss_cold but not at ff_hot.
 
 **Mismatch.** No mismatch run has been made. The offset of the second stage and of the latch is divided only by the first-stage gain.
