@@ -53,7 +53,7 @@ and its folder under `build/signoff/` keeps the decks and logs.
 | stretch: -20 dBm into 1.0 V | storage current | 1.22 uA | | | at least 1.0 uA | schematic; `signoff run`, bench low_power |
 | model agreement | error | not built | | | at most 10% | the model is not built yet |
 
-The `signoff run` figures are from the clean-clone CI run of this revision. The monitor and loop figures were made with
+The `signoff run` figures are from a clean-clone run of `.ci/run` on the commit that added the start-up clock from the corner supply; the commits after it change only comments, documents and the pending list. The monitor and loop figures were made with
 `signoff sim signoff/jalrectune.toml BENCH --corner CORNER`, because the sign-off command refuses those decks (see
 `signoff/pending`). The best code of the harvesting rows comes from the rectifier's simulated input admittance,
 refined by transistor runs at the neighbouring codes, until the model exists.
