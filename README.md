@@ -69,6 +69,9 @@ through ngspice's d_cosim, started five codes off resonance.
 make search SPEED=fast PAV=-10 START=+5
 ```
 
+It first finds the best static code by transistor runs, then runs the twelve steps. With the first-cut slope detector
+the whole-circuit run takes about 100 minutes of CPU, and its open faults are described in `signoff/pending`.
+
 The tests (the logic in ngspice, the measurement code and the command-line tools) run with
 
 ```
