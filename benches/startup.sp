@@ -23,6 +23,7 @@ vref_src vref_src 0 0.4625
 rref vref_src vref 10k
 ibias 0 ibias 5n
 
+.option klu
 .tran 20p 5u 0 20p uic
 .control
 set num_threads=1

@@ -4,7 +4,8 @@ Design review
 The plan was read against the specification before design work, and each fault found is kept here with its failing
 case, how bad it is, what was changed, and the test or run that covers it. Findings 1 to 10 came from the first
 reading. Findings 11 and 12 came from a second reading of the plan and were worked through by the shortest simulation
-that shows them. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
+that shows them. Findings 13 to 21 came from a reading of the first whole circuit, its netlists, benches and
+waveforms at tt, and from its first sign-off runs with the mismatch rows judged. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
 Results are from the schematic.
 
 .. list-table::
@@ -35,7 +36,7 @@ Results are from the schematic.
      - PCE ceiling: a clamping rectifier at -10 dBm into 1.2 V is bounded near 24% less 7.6 points a volt of conduction swing, so 18% was out of reach at ss_cold.
      - major
      - Allocation set to 17% with lvt nfets in deep n-well and pfets in weak inversion.
-     - pce bench prints the swing, the bank dissipation and the ceiling formula: 18.9% at tt with 0.97 V of swing and 5.8% bank loss. ss_cold and ff_hot run in CI.
+     - pce bench prints the swing and the bank dissipation: 18.9% at tt with 0.97 V of swing and 5.8% bank loss. ss_cold and ff_hot run in CI. The ceiling formula is no longer printed (finding 20).
    * - 5
      - Bank loss and MIM corners: unit Q of 100 took 11 to 19% of the power, and the step moves by up to 24% with the capacitor corners.
      - major
@@ -76,3 +77,48 @@ Results are from the schematic.
      - blocking
      - The detector bench judges every decision against the rise actually simulated, with storage climbing 25 mV a step.
      - One fall of 0.10 mV read as a rise in 19 decisions at tt, and the .noise estimate is 0.73 mV. Open, listed.
+   * - 13
+     - Slope detector draw and size: the first cut drew about 12 uA in fast mode, more than the net harvest five codes off, and its 491 MOSFETs made up two thirds of the whole circuit's run time. In the first whole run storage fell from 1.45 to 0.95 V and the monitor never released.
+     - blocking
+     - Second cut: chopped integrating comparators on the same hold nodes, self-timed phases, a handful of gates (see the note on the second cut).
+     - Second cut (133 MOSFETs, 2.5 uA with storage held at 1.45 V in fast mode) lets the whole-circuit run finish in 22 minutes of CPU at tt, where the first cut needed about 100. Its decisions are not right yet: 8, 7 and 9 wrong on the detector bench, and grew read low in every step of the tt search run. Open, listed.
+   * - 14
+     - Start code never loaded: with storage precharged the monitor releases on the first rising clock edge, before any falling edge, and the counter kept its power-up value.
+     - blocking
+     - A flag cleared while ready is low and set by the first falling edge after release loads the start code; until then the logic's output is the start code.
+     - Logic test in ngspice: start code 29, ready at 242 ns, first falling edge at 500 ns gives 29, 29, 30, 31, 32 (0, 0, 1, 2, 3 before the fix). The search bench prints the code of its first step against the start code as a row of our own: 29 at tt in the search run, met.
+   * - 15
+     - Monitor draw in fast mode: the first-cut monitor recharges about 2.5 pC every period, about 5 uA at 2 MHz.
+     - major
+     - Not made yet; it belongs to the corner work. The monitor must decide once every few periods with its recharge in the high phase.
+     - Measured in the whole circuit at tt, RF off, 1.45 V, storage held: the monitor draws 5.97 uA against the 1.0 uA budget. The per-step macro current is printed by the search bench. Open.
+   * - 16
+     - Error in proportion to the climb: the preamplifier compares quantities of 12 to 25 mV taken in different phases, so a gain difference of 1% between phases gives 0.12 to 0.25 mV.
+     - major
+     - The second-cut comparator integrates the start nodes with one sign and the end nodes with the other through the same pair and capacitors, with the phase length set by a charge count rather than a delay.
+     - The detector bench's steady climb from 1.2 V with rise differences of 20 to 120 uV in both banks: the sum drifts by up to a few hundred microvolts over the run. Open, listed.
+   * - 17
+     - Whole-circuit run cost and start: a uic start took about 70 pC from 250 pF before the first step, and twelve steps cost 90 to 120 minutes a corner.
+     - major
+     - The search bench settles the whole circuit with RF off at the precharge voltage (60 us, the clock running for its last six periods), checks the settled state over 0.25 us, and starts the run from it with KLU and 0.25 us of RF settling.
+     - Search bench at tt: storage moves by -8.0 mV over the first 0.25 us of the settled state with the clock running and RF off (the 1 Mohm load and the macro's fast-mode draw), where the uic start took about 280 mV; the twelve steps took 22 minutes of CPU.
+   * - 18
+     - Limiter below onset: the gate follows storage through 5 pF, so a fast charge turns the shunt on below onset.
+     - major
+     - Not made yet; it belongs to the corner work.
+     - The shunt gate voltage is printed at every step of the search run. The fast-charge row at 1.6 and 1.75 V is not built yet.
+   * - 19
+     - Locked rows without a reason: the monitor rows and the limiter stability row were refused by the sign-off command.
+     - major
+     - Reasons added to the locked rows, and their 'tool:' rows removed from the pending list.
+     - The four monitor rows and the stability row are judged by the sign-off run at every corner.
+   * - 20
+     - The printed PCE ceiling is not a ceiling: the formula gives 16.6% at tt against 18.9% measured.
+     - minor
+     - The formula is dropped from the benches.
+     - None needed.
+   * - 21
+     - Monitor falling thresholds at ss_cold: with 30 samples several found no 1.1 V threshold within the bench's window, and the 1.3 V threshold failed once, because the comparator near 1.1 V at 0 C on the slow corner can decide later than the 250 ns high phase.
+     - major
+     - Not made yet; it belongs to the corner work.
+     - The monitor rows at ss_cold with 30 samples, listed as unmet.

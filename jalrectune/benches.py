@@ -15,8 +15,6 @@ def harvest_row(pav_dbm, vstore, tag):
     runner = spice.Runner()
     best, guess, step, points = harvest.search_best(runner, pav_dbm, vstore, tag=tag)
     figures = harvest.report(best, guess, step, points, pav_dbm, vstore)
-    # PCE ceiling of a clamping rectifier, against the swing at which its stages conduct
-    figures["pce_ceiling_pct"] = 24 - 7.6 * best.swing
     harvest.print_figures(figures)
 
 
@@ -47,15 +45,18 @@ def search_row():
     at the measured midway voltage when that differs by more than 20 mV.
     """
     runner = spice.Runner()
-    planned = search.PRECHARGE + 0.15
-    best, _, _, _ = harvest.search_best(runner, -10, planned, tag="static")
-    start_code = best.code + 5 if best.code + 5 <= 63 else best.code - 5
-    record = search.whole_run(runner, -10, start_code)
+    best, planned, start_code = search.static_start(runner, -10, 5)
+    if start_code > 63:
+        start_code = best.code - 5
+    record, run_figures = search.whole_run(runner, -10, start_code)
     search.print_record(record)
+    # The first step must run at the start code whatever the logic powered up with.
+    if record[0].code != start_code:
+        raise measure.MeasureError(f"the first step ran at code {record[0].code}, not at the start code {start_code}")
     middle = search.midway(record)
     if abs(middle - planned) > 0.02:
         best, _, _, _ = harvest.search_best(runner, -10, middle, first_code=best.code, tag="static_midway")
-    figures = search.settle_figures(record, best.code, start_code)
+    figures = search.settle_figures(record, best.code, start_code) | run_figures
     figures["static_current_ua"] = best.current * 1e6
     figures["peak_storage_v"] = max(step.storage for step in record)
     harvest.print_figures(figures)

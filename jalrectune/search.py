@@ -6,6 +6,7 @@ python -m jalrectune.search --speed fast --pav -10 --start +5 [--corner tt] [--t
 import argparse
 import dataclasses
 import math
+import resource
 import sys
 
 import numpy as np
@@ -13,13 +14,22 @@ import numpy as np
 from . import antenna, harvest, measure, spice
 
 PERIOD = {"fast": 500e-9}
-SETTLE = 1e-6
 STEPS = 12
 START_DELAY = 25e-9
 STORAGE = 250e-12
 LOAD = 1e6
 PRECHARGE = 1.45
-LOGGED = ["v(vstore)", "v(clk)", "v(ready)", "v(rf_p)", "v(rf_n)", "i(vmacro)"] + [f"v(c{bit})" for bit in range(6)]
+# RF-off run that settles every node at the precharge voltage, clocked for its last periods, and the check that
+# the settled state drains no storage
+# The limiter's 5 nA bias mirror takes about 20 us to settle from zero, and the clamp flag a few us after it.
+SETTLE_LENGTH = 60e-6
+SETTLE_STEP = 5e-9
+SETTLE_PERIODS = 6
+CHECK_LENGTH = 250e-9
+# the first falling clock edge comes this long after RF is switched on
+RF_SETTLE = 250e-9
+LOGGED = ["v(vstore)", "v(clk)", "v(ready)", "v(rf_p)", "v(rf_n)", "i(vmacro)", "v(xdut.xlim.out)", "v(xdut.clamp)",
+          "v(xdut.grew)", "v(xdut.rise_ok)"] + [f"v(c{bit})" for bit in range(6)]
 
 
 @dataclasses.dataclass
@@ -29,14 +39,16 @@ class Step:
     rise: float
     storage: float
     macro_current: float
+    shunt_gate: float
     common_mode: float
     ready: bool
 
 
-def deck(pav_dbm, start_code, period, steps=STEPS):
-    length = SETTLE + steps * period
-    amplitude = antenna.source_amplitude(pav_dbm)
+def bench(pav_dbm, start_code, storage, clock, ic_file=None, conditions=""):
+    """The whole circuit with its antenna, storage and bench sources; storage is a netlist line."""
+    amplitude = antenna.source_amplitude(pav_dbm) if pav_dbm is not None else 0.0
     ties = " ".join("vstore" if (start_code >> bit) & 1 else "0" for bit in range(6))
+    include = f'.include "{ic_file}"' if ic_file else ""
     return f"""
 * antenna
 va ant_p rf_n sin(0 {amplitude:.6g} {antenna.FREQUENCY:g})
@@ -48,14 +60,13 @@ xdut rf_p rf_n vstore_pin 0 clk vref ibias 0 {ties} c0 c1 c2 c3 c4 c5 ready jalr
 vmacro vstore_pin vstore 0
 
 * storage and user load
-cstore vstore 0 {STORAGE:g}
+{storage}
 rload vstore 0 {LOAD:g}
-* The whole circuit has no DC solution that ngspice finds (latches, and the logic behind its bridges), so the run
-* starts from these values with every other node at zero.
-.ic v(vstore)={PRECHARGE} {' '.join(f"v(xdut.xrect.s{stage})={PRECHARGE * stage / 5:.4g}" for stage in range(1, 5))}
+{include}
+{conditions}
 
 * bench clock, buffered on storage so that it swings 0 to storage with real edges
-vclk_src clk_src 0 pulse(0 1.8 {period / 2:g} 2n 2n {period / 2 - 2e-9:g} {period:g})
+{clock}
 rclk clk_src clk_in 1k
 xclk clk_in 0 0 vstore vstore clk sky130_fd_sc_hd__buf_4
 
@@ -63,12 +74,67 @@ xclk clk_in 0 0 vstore vstore clk sky130_fd_sc_hd__buf_4
 vref_src vref_src 0 0.4625
 rref vref_src vref 10k
 ibias 0 ibias 5n
+.option klu
+"""
 
+
+def clock_source(period, first_rise):
+    """The bench clock: rising at first_rise and every period after, high for half a period."""
+    return f"vclk_src clk_src 0 pulse(0 1.8 {first_rise:g} 2n 2n {period / 2 - 2e-9:g} {period:g})"
+
+
+def settle_deck(start_code, period):
+    """RF off, storage held at the precharge voltage, the clock running for the last few periods.
+
+    The whole circuit has no DC solution that ngspice finds (latches, and the logic behind its bridges), so this
+    run starts from uic with storage and the stage nodes given and lets every other node settle. It ends just
+    before a rising clock edge, where the run proper begins, and writes every node voltage there. The clocked
+    periods leave the sampler's hold nodes and the monitor in the state that a running clock leaves them, rather
+    than floating since power-up. Nothing moves at 868 MHz here, so the step can be long.
+    """
+    stages = " ".join(f"v(xdut.xrect.s{stage})={PRECHARGE * stage / 5:.4g}" for stage in range(1, 5))
+    clock = clock_source(period, SETTLE_LENGTH - SETTLE_PERIODS * period)
+    body = bench(None, start_code, f"vhold vstore 0 {PRECHARGE}", clock, conditions=f".ic {stages}")
+    return body + f"""
+.tran {SETTLE_STEP:g} {SETTLE_LENGTH:g} 0 {SETTLE_STEP:g} uic
+.control
+set num_threads=1
+save v(vstore) i(vhold)
+run
+meas tran settle_draw avg i(vhold) from={SETTLE_LENGTH - 2 * period:g} to={SETTLE_LENGTH:g}
+wrnodev settled.ic
+.endc
+"""
+
+
+def check_deck(start_code, period):
+    """From the settled state with storage on its capacitor and the clock running: RF off, the storage change."""
+    body = bench(None, start_code, f"cstore vstore 0 {STORAGE:g}", clock_source(period, 0), ic_file="settled.ic")
+    return body + f"""
+.tran 1n {CHECK_LENGTH:g} 0 1n uic
+.control
+set num_threads=1
+save v(vstore)
+run
+let storage = v(vstore)
+let storage_change_mv = (storage[length(storage) - 1] - storage[0]) * 1000
+print storage_change_mv
+.endc
+"""
+
+
+def deck(pav_dbm, start_code, period, steps=STEPS):
+    """From the settled state: RF on at zero, the first falling clock edge after RF_SETTLE, then the steps."""
+    length = RF_SETTLE + steps * period + 2e-9
+    body = bench(pav_dbm, start_code, f"cstore vstore 0 {STORAGE:g}", clock_source(period, RF_SETTLE - period / 2),
+                 ic_file="settled.ic")
+    return body + f"""
 .tran 20p {length:g} 0 20p uic
 .control
 set num_threads=1
 save {' '.join(LOGGED)}
 run
+rusage time
 wrdata whole.txt {' '.join(LOGGED)}
 .endc
 """
@@ -83,7 +149,7 @@ def read(runner, period, steps=STEPS):
     def high(name, time):
         return np.interp(time, times, named[name]) > np.interp(time, times, storage) / 2
 
-    edges = period * np.arange(1, int(times[-1] / period) + 1)
+    edges = RF_SETTLE + period * np.arange(0, int((times[-1] - RF_SETTLE) / period) + 1)
     released = [edge for edge in edges if high("v(ready)", edge - 1e-9)]
     if not released:
         raise measure.MeasureError("the monitor never released the logic during the run")
@@ -99,15 +165,35 @@ def read(runner, period, steps=STEPS):
         window = (times >= edge) & (times < edges[index + 1])
         record.append(Step(edge, int(code), rises[index], float(np.interp(sample, times, storage)),
                            float(np.mean(named["i(vmacro)"][window])),
+                           float(np.mean(named["v(xdut.xlim.out)"][window])),
                            float(np.mean((named["v(rf_p)"][window] + named["v(rf_n)"][window]) / 2)),
                            bool(high("v(ready)", sample))))
     return record
 
 
+def cpu_seconds():
+    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
+
+
 def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="search"):
+    """Settle, check the settled start, then the run; returns the record and the run's own figures."""
     period = PERIOD[speed]
-    runner.run(tag, deck(pav_dbm, start_code, period, steps), parents=("bank", "jalrectune"))
-    return read(runner, period, steps)
+    parents = ("bank", "jalrectune")
+    runner.run(f"{tag}_settle", settle_deck(start_code, period), parents=parents)
+    found, _ = runner.run(f"{tag}_check", check_deck(start_code, period), parents=parents)
+    (change,) = spice.need(found, "storage_change_mv")
+    before = cpu_seconds()
+    runner.run(tag, deck(pav_dbm, start_code, period, steps), parents=parents)
+    figures = {"storage_change_rf_off_mv": change, "whole_cpu_minutes": (cpu_seconds() - before) / 60}
+    return read(runner, period, steps), figures
+
+
+def static_start(runner, pav_dbm, offset):
+    """Best static code at the planned midway voltage, and the start code offset from it."""
+    planned = PRECHARGE + 0.15
+    best, _, _, _ = harvest.search_best(runner, pav_dbm, planned, tag="static")
+    start_code = best.code + offset
+    return best, planned, start_code
 
 
 def midway(record):
@@ -121,16 +207,19 @@ def settle_figures(record, best, start_code):
         "best_static_code": best,
         "start_code": start_code,
         "final_code": record[-1].code,
+        "first_step_code": record[0].code,
+        "first_step_offset": float(abs(record[0].code - start_code)),
         "midway_v": midway(record),
         "steps_run": len(record),
     }
 
 
 def print_record(record):
-    print(f"{'step':>4} {'code':>4} {'rise mV':>8} {'storage V':>9} {'macro uA':>9} {'rf cm mV':>8} ready")
+    print(f"{'step':>4} {'code':>4} {'rise mV':>8} {'storage V':>9} {'macro uA':>9} {'shunt gate V':>12} "
+          f"{'rf cm mV':>8} ready")
     for index, step in enumerate(record, 1):
         print(f"{index:4d} {step.code:4d} {step.rise * 1e3:8.3f} {step.storage:9.4f} {step.macro_current * 1e6:9.3f} "
-              f"{step.common_mode * 1e3:8.2f} {int(step.ready)}")
+              f"{step.shunt_gate:12.4f} {step.common_mode * 1e3:8.2f} {int(step.ready)}")
 
 
 def parse_start(text):
@@ -166,14 +255,13 @@ def main(argv=None):
         parser.error("SPEED=slow steps once a millisecond, too long for a transistor run; it belongs to the model, which is not built yet")
     corner = spice.Corner(args.corner, args.corner, 1.8, args.temp)
     runner = spice.Runner(args.folder, corner)
-    best, _, _, _ = harvest.search_best(runner, args.pav, PRECHARGE + 0.15, tag="static")
-    start_code = best.code + args.start
+    best, planned, start_code = static_start(runner, args.pav, args.start)
     if not 0 <= start_code <= 63:
         parser.error(f"START={args.start:+d} from the best static code {best.code} lies outside codes 0 to 63")
-    print(f"best static code {best.code} at {PRECHARGE + 0.15:.2f} V; starting at {start_code}")
-    record = whole_run(runner, args.pav, start_code, args.speed)
+    print(f"best static code {best.code} at {planned:.2f} V; starting at {start_code}")
+    record, run_figures = whole_run(runner, args.pav, start_code, args.speed)
     print_record(record)
-    figures = settle_figures(record, best.code, start_code)
+    figures = settle_figures(record, best.code, start_code) | run_figures
     harvest.print_figures(figures)
     return 0
 

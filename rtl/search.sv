@@ -2,9 +2,10 @@
 // Each falling clock edge ends one step: the slope detector has compared this step's storage rise with the
 // previous one, and we keep stepping the same way while the rise grows and reverse when it falls. The code
 // holds while the rise is too small to judge (rise_ok low) or the limiter is clamping, and after a hold the
-// search measures one step at the held code before it moves again. While ready is low the code follows
-// start_code, and the 6-bit counter saturates at 0 and 63 by reversing there, so it never wraps. Every
-// register loads on a clock edge while ready is low, because the code mux already holds the bank without a clock.
+// search measures one step at the held code before it moves again. The 6-bit counter saturates at 0 and 63 by
+// reversing there, so it never wraps. Until the first falling edge that finds ready high, the code is start_code:
+// that edge loads it into the counter, because the monitor can release before any falling edge and the counter
+// holds whatever it powered up with.
 
 module search (
     input  logic       clk,
@@ -28,6 +29,7 @@ module search (
   logic       hold;
   logic       go_up;
   logic       at_end;
+  logic       loaded;
 
   assign hold = !rise_ok || clamp;
 
@@ -39,10 +41,17 @@ module search (
 
   assign at_end = go_up ? (count == 6'd63) : (count == 6'd0);
 
+  // start code taken over on the first falling edge after release
+  always_ff @(negedge clk or negedge ready) begin
+    if (!ready) loaded <= 1'b0;
+    else loaded <= 1'b1;
+  end
+
   // phase and direction
+  // The step that begins on the loading edge already runs at the start code, so the next edge probes.
   always_ff @(negedge clk) begin
-    if (!ready) begin
-      phase <= MEASURE;
+    if (!loaded) begin
+      phase <= PROBE;
       up    <= 1'b1;
     end else if (hold) begin
       phase <= MEASURE;
@@ -57,9 +66,9 @@ module search (
     end
   end
 
-  // saturating counter, loaded while ready is low
+  // saturating counter
   always_ff @(negedge clk) begin
-    if (!ready) begin
+    if (!loaded) begin
       count <= start_code;
     end else if (!hold && phase != MEASURE) begin
       if (at_end) count <= go_up ? count - 6'd1 : count + 6'd1;
@@ -67,6 +76,6 @@ module search (
     end
   end
 
-  assign code = ready ? count : start_code;
+  assign code = loaded ? count : start_code;
 
 endmodule

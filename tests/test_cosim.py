@@ -10,12 +10,14 @@ CASE = Path(__file__).parent / "cases" / "search_cosim.sp"
 LIBRARY = spice.ROOT / "build" / "cosim" / "search_cosim.so"
 
 
-def codes(tmp_path, start, grew=1.2, rise=1.2):
+def codes(tmp_path, start, grew=1.2, rise=1.2, ready_at=1.1e-6, clock_delay=0.0, first=1.0e-6):
     if not LIBRARY.exists():
         pytest.fail(f"{LIBRARY} is missing: run make cosim first")
     ties = "\n".join(f"vs{bit} s{bit} 0 {1.2 if (start >> bit) & 1 else 0}" for bit in range(6))
     deck = CASE.read_text().replace("{library}", str(LIBRARY)).replace("{start}", ties)
     deck = deck.replace("{grew}", str(grew)).replace("{rise}", str(rise))
+    deck = deck.replace("{ready_at}", f"{ready_at:g}").replace("{ready_high}", f"{ready_at + 2e-9:g}")
+    deck = deck.replace("{clock_delay}", f"{clock_delay:g}").replace("{first}", f"{first:g}")
     (tmp_path / "case.sp").write_text(deck)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "case.sp"], cwd=tmp_path, capture_output=True, text=True)
@@ -47,3 +49,9 @@ def test_saturates_at_the_top_without_wrapping(tmp_path):
 
 def test_holds_while_the_rise_is_too_small(tmp_path):
     assert codes(tmp_path, 20, rise=0) == [20] * 11
+
+
+def test_release_before_any_falling_edge_keeps_the_start_code(tmp_path):
+    # ready at 242 ns, first rising edge at 250 ns, first falling edge at 500 ns; samples from 400 ns
+    found = codes(tmp_path, 29, ready_at=242e-9, clock_delay=250e-9, first=0.4e-6)
+    assert found[:5] == [29, 29, 30, 31, 32]

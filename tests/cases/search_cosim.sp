@@ -1,6 +1,6 @@
 * search logic in ngspice through d_cosim
-vclk clk 0 pulse(0 1.2 0 2n 2n 248n 500n)
-vready ready 0 pwl(0 0 1.1u 0 1.102u 1.2)
+vclk clk 0 pulse(0 1.2 {clock_delay} 2n 2n 248n 500n)
+vready ready 0 pwl(0 0 {ready_at} 0 {ready_high} 1.2)
 vgrew grew 0 {grew}
 vrise rise 0 {rise}
 vclamp clamp 0 0
@@ -17,7 +17,7 @@ run
 let code = (v(l0) + 2 * v(l1) + 4 * v(l2) + 8 * v(l3) + 16 * v(l4) + 32 * v(l5)) / 1.8
 let index = 0
 while index < 11
-  let when = 1.0u + index * 0.5u
+  let when = {first} + index * 0.5u
   meas tran code_at find code at=$&when
   let index = index + 1
 end

@@ -38,24 +38,26 @@ and its folder under `build/signoff/` keeps the decks and logs.
 | main function, -15 dBm into 1.2 V | storage current | 6.12 uA (code 25) | 5.60 uA (code 14) | 6.92 uA (code 39) | at least 1.2 uA | schematic; `signoff run`, bench harvest |
 | PCE, -10 dBm into 1.2 V | pce_pct | 18.9% | 18.0% | 20.1% | at least 15% | schematic; `signoff run`, bench pce |
 | tuning range, L -8% to +8% | spare codes low / high | 16 / 29 | 8 / 41 | 30 / 13 | at least 2 each | schematic; `signoff run`, bench tuning_range |
-| search, fast mode, -10 dBm | settle steps | not measured | not measured | not measured | at most 10 | schematic; the whole-circuit run outgrows the bench's 25 minutes (see pending) |
-| start-up, -10 dBm, 20 pF | released, early steps | not measured | not measured | not measured | 1, 0 | schematic; as above |
-| monitor thresholds, 3 sigma of 30 | error, worst of four | -22.8 to 9.1 mV | not run with samples | -28.4 to 5.6 mV | within 50 mV | schematic; `signoff sim ... monitor --samples 30` |
+| search, fast mode, -10 dBm | settle steps | 13 (not settled, alternates 29 and 30; best 24) | see pending | see pending | at most 10 | schematic; `signoff sim signoff/jalrectune.toml search --corner tt` |
+| start-up, -10 dBm, 20 pF from zero | released, early steps | 0, 0 (storage 1.8 mV after 5 us) | 0, 0 (1.8 mV) | 0, 0 (3.4 mV) | 1, 0 | schematic; `signoff sim ... startup --corner CORNER` |
+| monitor thresholds, 3 sigma of 30 | error, worst of four | -22.8 to 9.1 mV | falling thresholds missed (see pending) | -28.4 to 5.6 mV | within 50 mV | schematic; tt and ff_hot from `signoff sim ... monitor --samples 30`, ss_cold from the sign-off run that the design review reports |
 | limiter onset at 100 nA, 3 sigma of 30 | storage voltage | 1.833 to 1.868 V | 1.832 to 1.867 V | 1.843 to 1.878 V | 1.80 to 1.90 V | schematic; `signoff run`, bench limiter |
 | limiter clamp at 100 uA, 3 sigma of 30 | storage voltage | 1.895 V | 1.890 V | 1.918 V | at most 1.95 V | schematic; `signoff run`, bench limiter |
 | limiter loop, 12 cases | worst phase margin | 54.6 deg | 49.3 deg | 61.2 deg | at least 45 deg | schematic; `signoff sim ... limiter_loop` |
-| standby, RF off, 1 kHz, 1.2 V | power | 42.2 nW | | | at most 100 nW | schematic; `signoff run`, bench standby |
+| standby, RF off, 1 kHz, 1.2 V | power | 31.1 nW (detector 8.0 nW) | | | at most 100 nW | schematic; `signoff sim ... standby --corner tt` |
 | limiter fast charge, 20 pF / 250 pF (our own) | peak storage | 1.838 / 1.776 V | 1.911 / 1.829 V | 1.775 / 1.760 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
 | limiter feed step (our own) | peak storage | 2.172 V | 2.147 V | 2.248 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
-| slope detector (our own) | wrong decisions of 19 | 2 | 0 | 9 | 0 | schematic; `signoff run`, bench slope_detector |
-| slope detector noise (our own) | 3 sigma, from .noise | 743 uV | 879 uV | 7936 uV | at most 150 uV | estimate from .noise; `signoff run`, bench slope_noise |
+| slope detector (our own) | wrong decisions of 27 | 8 | 7 | 9 | 0 | schematic; `signoff sim ... slope_detector --corner CORNER` |
+| slope detector droop over 1 ms (our own) | held rise | 1715 uV | 63 uV | 856 uV | at most 100 uV | schematic; as above |
+| slope detector noise (our own) | 3 sigma, hold samples | 227 uV | 205 uV | 251 uV | at most 150 uV | estimate from .noise; `signoff sim ... slope_noise --corner CORNER` |
 | stretch: reverse leakage, 1.5 V, 70 C | current | 2.09 nA | 0.51 nA | 8.40 nA | at most 2 nA | schematic; `signoff run`, bench leakage |
 | stretch: -20 dBm into 1.0 V | storage current | 1.22 uA | | | at least 1.0 uA | schematic; `signoff run`, bench low_power |
 | model agreement | error | not built | | | at most 10% | the model is not built yet |
 
-The `signoff run` figures are from a clean-clone run of `.ci/run` on the commit that added the start-up clock from the corner supply; the commits after it change only comments, documents and the pending list. The monitor and loop figures were made with
-`signoff sim signoff/jalrectune.toml BENCH --corner CORNER`, because the sign-off command refuses those decks (see
-`signoff/pending`). The best code of the harvesting rows comes from the rectifier's simulated input admittance,
+The harvesting, limiter and leakage figures marked `signoff run` are from a clean-clone run of `.ci/run` on the
+commit that added the start-up clock from the corner supply; those circuits have not changed since. The whole-circuit,
+start-up, standby and detector figures are from `signoff sim signoff/jalrectune.toml BENCH --corner CORNER` on the
+second-cut detector, and the monitor and loop figures from the same command on the first-cut monitor and limiter. The best code of the harvesting rows comes from the rectifier's simulated input admittance,
 refined by transistor runs at the neighbouring codes, until the model exists.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
@@ -69,8 +71,11 @@ through ngspice's d_cosim, started five codes off resonance.
 make search SPEED=fast PAV=-10 START=+5
 ```
 
-It first finds the best static code by transistor runs, then runs the twelve steps. With the first-cut slope detector
-the whole-circuit run takes about 100 minutes of CPU, and its open faults are described in `signoff/pending`.
+It first finds the best static code by transistor runs, then settles the whole circuit with RF off at the 1.45 V
+precharge (60 us, the clock running for the last six periods), checks that the settled state holds storage, and runs
+the twelve steps from it with KLU. The twelve steps take about 22 minutes of CPU at tt with the second-cut detector.
+The run prints the code, rise, storage voltage, the macro's current and the limiter's shunt gate at each step. Its
+open faults are described in `signoff/pending`.
 
 The tests (the logic in ngspice, the measurement code and the command-line tools) run with
 
@@ -89,7 +94,10 @@ benches of `signoff/jalrectune.toml` at the three corners (tt at 1.2 V and 27 C,
 1.8 V and 70 C) and holds each figure to the locked limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`,
 its last line, is signed off. Until then it ends with `SIGNOFF OPEN`, and every open item stands in `signoff/pending`.
 CI (`.ci/run`) builds the logic from source, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and fails on `SIGNOFF FAIL`.
+`signoff/`, prints the wall and CPU time of each, and fails on `SIGNOFF FAIL`. CI takes well over its 30-minute aim,
+because the whole-circuit search and start-up runs take 20 to 40 minutes of one core each at every corner and the
+monitor and limiter rows run 30 mismatch samples at every corner. `signoff/rectifier.limits.toml` and
+`signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose configurations come with the layout.
 
 ## Layout of the repository
 

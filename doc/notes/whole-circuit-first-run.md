@@ -13,6 +13,5 @@ draws about 12 uA on average in fast mode, which is more than the rectifier deli
 1 Mohm load, so storage can only fall. The detector's 491 MOSFETs are also why the run is so slow: the rest of the
 circuit has about 310.
 
-Fix: not made yet. The detector must be rebuilt with a small fraction of its devices and of its fast-mode current, and
-the whole-circuit run must start from a settled state of the analog blocks (a short run with the RF off whose final
-node voltages become the initial conditions). Until then the search and start-up rows stay open.
+Fix: the detector was rebuilt (see the note on its second cut), and the whole-circuit run now starts from a settled
+state (see the note on the settled start).

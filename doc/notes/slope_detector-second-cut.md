@@ -1,0 +1,120 @@
+# Slope detector, second cut
+
+## Design
+
+The second cut keeps the hold nodes of the first and forms the rise difference by charge sharing, so that no
+amplifier gain enters the decision. Each hold node is a 2.5 pF MIM from `vstore` to a node that a reset chain holds at
+`vss`. Two nodes released at different instants differ by exactly the storage change between them, so a start node
+released about 35 ns after the falling edge and an end node released on the rising edge hold one rise. Every rise is
+taken twice, on copy 1 and copy 2 of its bank, by nodes released by the same edges. Bank A and bank B take turns.
+
+In the compare that follows a rise, copy 1 of this rise is shared with copy 2 of the previous rise. The start node of
+the new rise and the end node of the old one are joined on `pos`, and the other two on `neg`, so that
+
+    pos - neg = C / (2 C + C_sum) x [(this rise) - (previous rise)]
+
+with C the hold capacitance and C_sum the 1 pF on each sum node. A StrongARM on `pos` and `neg` then gives `grew` and
+holds it until the next rising edge. Copy 2 of the new rise is untouched by the sharing and keeps the rise for the next
+compare. A second StrongARM reads it directly for `rise_ok`, with its positive input 6% wider to ask for about 2 mV,
+and sets a NOR latch. It is reset again before its bank changes, with every inner node cleared, so the charge it kicked
+into the copy comes back.
+
+Three RC taps on the rising edge time the compare, and each is cleared on the falling edge:
+
+| time after the rising edge (tt, 1.45 V) | event |
+|---|---|
+| 0 | end nodes released, bank toggles, `idle` falls |
+| about 10 ns | `connect`: the four nodes join `pos` and `neg` |
+| about 70 ns | both StrongARMs fire |
+| about 135 ns | `connect` falls, `rise_ok`'s StrongARM resets into its latch, `idle` rises and the bank that is now free is cleared |
+
+A bank is free once it holds neither the rise being compared nor the kept copy, which is from the end of the compare
+in which its copy 2 was used until its next samples. Each hold node has a reset chain of two switches of its own: the
+bank's `free` signal next to the node, and the start tap or `clk_bar` at `vss`. A chain therefore meets its node
+again only when the bank is free, so the charge that the bank and clock edges leave inside a chain never reaches a rise
+that is still held, and the start and end node of a copy meet their chains at the same instants.
+
+The block has 133 MOSFETs: 16 in the reset chains, 12 in the two `free` gates, 16 in the share paths, 2 clearing the
+sum nodes, 24 in the two StrongARMs, 14 in the bank toggle, 8 in the `rise_ok` latch, 4 in the `rise_ok` switches, 6
+in the `grew` output, 13 in the taps, 16 in the control gates and 2 in the clock inverter. No kit standard cells are
+used.
+
+## Main sizes
+
+| device | size | reason |
+|---|---|---|
+| hold MIM | 35 x 35 um, about 2.5 pF | eight nodes at 2.5 pF load storage as much as the four 5 pF nodes of the plan |
+| reset switches | nfet_01v8 2/0.15, two in series | clears a start node within the 135 ns between the end of a compare and the start sample |
+| share switches | nfet_01v8 1/0.15, two in series | the sum settles within about 30 ns |
+| sum capacitors | MIM 22 x 22 um, about 1 pF, to `vstore` | holds `pos` and `neg` against the StrongARM's kickback, which otherwise lands on the node between the path resistances |
+| StrongARM inputs | pfet_01v8_lvt 1/0.35 | held nodes sit near `vss` |
+| `rise_ok` input pair | 1.06 and 1 um wide | about 2 mV of rise needed, set by the width ratio |
+| compare taps | res_high_po 0.35 x 250, 1700 and 1400 um into 4 x 4 um MIMs | about 10, 70 and 135 ns; the third tap follows the second, because a long poly line is slower than its length |
+| start tap | res_high_po 0.35 x 140 into a 10 x 10 um MIM | about 35 ns to the threshold of the start reset switch |
+
+## Results
+
+Every figure is from the schematic with estimated wire loads. The detector bench runs three copies from zero: storage
+fed by a current into 250 pF with the 1 Mohm load, climbing 25 mV a step from 1.4 V; a steady climb from 1.2 V with
+rise differences of 20 to 120 uV in both banks; and storage held at 1.45 V for the detector's own draw. Its slow run
+holds a rise at 1 kHz. The noise figure is an estimate from .noise, because transient devices are silent.
+
+| figure | tt | run |
+|---|---|---|
+| MOSFETs | 133, against 100 in the plan | count of the netlist |
+| 3 sigma of the four hold samples, rise difference | 227 uV (37.9 uV a node) | `signoff sim signoff/jalrectune.toml slope_noise --corner tt` |
+| draw with storage held at 1.45 V, fast mode | 2.6 uA | the detector bench's held copy, run by hand with a 0.1 ns step |
+
+The detector bench's own figures at every corner come from the sign-off run and are in the README.
+
+Measured by hand on the bench's steady climb from 1.2 V with a 0.1 ns step (25 mV a step), the rise difference that
+the sum carries was within 21 uV of the simulated one in the first three compared steps, then 65 uV and 157 uV off in
+the next two, and `grew` follows the sign of `pos - neg` in every step. The growing part of the error is not explained
+yet. Its share is not the comparator's and not the sharing's, because `pos - neg` matches the node voltages just before
+the share within 10 uV.
+
+## Attempts that failed
+
+**Integrating preamplifier (first attempt at the second plan).** A minimum pfet_01v8_lvt pair in weak inversion,
+whose drains charged two 55 fF capacitors straight in one phase and crossed in the next, so its offset integrated with
+both signs, ahead of a StrongARM, with phases timed by a replica ramp. It met 100 MOSFETs and drew 1.1 uA with storage
+held, but it gave a gain of about 1.1 a phase at tt and 0.26 at ff_hot, so the latch's load balance decided. The
+second phase gained 16% more than the first because its outputs started charged, and each phase carried the 21 mV step
+of the climb between start nodes, so a small gain difference became millivolts. The second phase never started at
+ss_cold. Fix: form the difference passively, so that no gain enters it.
+
+**A step of 1 ns.** At a 1 ns maximum step the StrongARM decided against a 2 mV input about half the time. The bench
+holds the step to 0.1 ns, and the whole-circuit runs use 20 ps.
+
+**Tap on a long poly line.** The 130 ns tap was first a 3600 um resistor from the clock. The line's own capacitance
+made it several times slower than its RC, and the compare never ended within the high phase. The third tap now
+follows the second.
+
+**Copies joined through a shared chain node.** The start nodes of a bank first shared the lower part of their reset
+chains. The two copies were then joined while one was still in use, and the bank toggle's edges reached them
+unequally. Each node now has a chain of its own.
+
+**Start reset open during the compare.** `idle` first followed `connect`, so for the 10 ns before `connect` the start
+chains of the previous bank conducted as the start tap rose, and cleared part of the rise about to be compared. `idle`
+now falls on the rising edge itself.
+
+**Kickback on the sum nodes.** With the StrongARM straight on `pos` and `neg`, its kickback landed on the node between
+the path resistances. The 1 pF on each sum node holds them.
+
+**Isolating `rise_ok`'s copy.** Letting go of copy 2 before the `rise_ok` StrongARM fired, with 0.2 pF on its inputs,
+left the kickback on those inputs, and reconnecting them on the next edge moved the held rise by several millivolts.
+The StrongARM now stays on its copy and is reset, with its common and side nodes cleared, before the bank changes.
+
+**Chains that met a held copy.** With the chains cut off by `idle` alone, every chain met its node again after each
+compare, and the charge that the clock edge had left on the node inside an end chain went into the end node of the
+copy still held, about 0.35 mV more rise than its twin had had. The chains now meet their nodes only when the bank is
+free.
+
+**Latch memory.** The StrongARM's side nodes and common node were not cleared, so each decision leaned towards the
+previous one and the kicked charge did not all return. All inner nodes are now cleared.
+
+## Open items
+
+The error in the sum that grows over a run, the 133 MOSFETs against 100, the draw against the 1.0 uA budget, the hold
+noise (227 uV against 100 uV), mismatch (no autozero: the StrongARM's offset enters `grew` undivided) and the corners
+are open, and listed in `signoff/pending`.
