@@ -91,7 +91,7 @@ Results are from the schematic.
      - Monitor draw in fast mode: the first-cut monitor recharges about 2.5 pC every period, about 5 uA at 2 MHz.
      - major
      - Not made yet; it belongs to the corner work. The monitor must decide once every few periods with its recharge in the high phase.
-     - Measured in the whole circuit at tt, RF off, 1.45 V, storage held: the monitor draws 5.97 uA against the 1.0 uA budget. The per-step macro current is printed by the search bench. Open.
+     - Measured in the whole circuit at tt, RF off, 1.45 V, storage held: the monitor draws 5.97 uA against the 1.0 uA budget. In the tt search run its recharge lands about 40 ns after the falling edge, just after the start sample, and takes about 7.4 mV from every rise window. The per-step macro current is printed by the search bench. Open.
    * - 16
      - Error in proportion to the climb: the preamplifier compares quantities of 12 to 25 mV taken in different phases, so a gain difference of 1% between phases gives 0.12 to 0.25 mV.
      - major

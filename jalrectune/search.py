@@ -19,8 +19,7 @@ START_DELAY = 25e-9
 STORAGE = 250e-12
 LOAD = 1e6
 PRECHARGE = 1.45
-# RF-off run that settles every node at the precharge voltage, clocked for its last periods, and the check that
-# the settled state drains no storage
+# settling run with RF off and its check
 # The limiter's 5 nA bias mirror takes about 20 us to settle from zero, and the clamp flag a few us after it.
 SETTLE_LENGTH = 60e-6
 SETTLE_STEP = 5e-9

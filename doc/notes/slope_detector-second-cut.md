@@ -59,13 +59,16 @@ fed by a current into 250 pF with the 1 Mohm load, climbing 25 mV a step from 1.
 rise differences of 20 to 120 uV in both banks; and storage held at 1.45 V for the detector's own draw. Its slow run
 holds a rise at 1 kHz. The noise figure is an estimate from .noise, because transient devices are silent.
 
-| figure | tt | run |
-|---|---|---|
-| MOSFETs | 133, against 100 in the plan | count of the netlist |
-| 3 sigma of the four hold samples, rise difference | 227 uV (37.9 uV a node) | `signoff sim signoff/jalrectune.toml slope_noise --corner tt` |
-| draw with storage held at 1.45 V, fast mode | 2.6 uA | the detector bench's held copy, run by hand with a 0.1 ns step |
-
-The detector bench's own figures at every corner come from the sign-off run and are in the README.
+| figure | tt | ss_cold | ff_hot | run |
+|---|---|---|---|---|
+| MOSFETs | 133, against 100 in the plan | | | count of the netlist |
+| wrong decisions of 27 (fast copy and steady climb) | 8 | 7 | 9 | `signoff run`, bench slope_detector |
+| draw in fast mode, storage held at 1.45 V | 2.50 uA | 2.31 uA | 3.32 uA | as above |
+| draw in fast mode, storage climbing, hold capacitors included | 3.30 uA | 3.12 uA | 4.05 uA | as above |
+| start sample after the falling edge, mean and earliest | 36.0 and 30.8 ns | 43.6 and 37.3 ns | 29.0 and 24.9 ns | as above |
+| droop of a held rise over 1 ms, slow mode | 1715 uV | 63 uV | 856 uV | as above |
+| standby at 1 kHz | 4.2 nW | 2.5 nW | 430 nW | as above |
+| 3 sigma of the four hold samples, rise difference | 227 uV | 205 uV | 251 uV | `signoff run`, bench slope_noise (estimate from .noise) |
 
 Measured by hand on the bench's steady climb from 1.2 V with a 0.1 ns step (25 mV a step), the rise difference that
 the sum carries was within 21 uV of the simulated one in the first three compared steps, then 65 uV and 157 uV off in
@@ -113,8 +116,20 @@ free.
 **Latch memory.** The StrongARM's side nodes and common node were not cleared, so each decision leaned towards the
 previous one and the kicked charge did not all return. All inner nodes are now cleared.
 
+## In the whole circuit
+
+In the search run at tt (`signoff sim signoff/jalrectune.toml search --corner tt`), `grew` read low in all twelve
+steps, so the code alternated between 29 and 30. A shorter rerun of the same deck with the detector's nodes saved
+shows why the held rises are not the rises the search needs. The monitor recharges its divider about 40 ns after the
+falling edge, just after the start sample, and takes about 7.4 mV from storage inside every rise window, so the rises
+the hold nodes held in the first two steps were about 0 and -1.3 mV. In the same run the copy that `rise_ok` reads moved by
+about 45 mV in common mode while its StrongARM fired, which the detector bench never showed, and `rise_ok` read high
+for a held rise of -1.3 mV. That second fault is not explained yet.
+
 ## Open items
 
-The error in the sum that grows over a run, the 133 MOSFETs against 100, the draw against the 1.0 uA budget, the hold
-noise (227 uV against 100 uV), mismatch (no autozero: the StrongARM's offset enters `grew` undivided) and the corners
-are open, and listed in `signoff/pending`.
+These are open: the monitor's recharge inside the rise window, the copy that moves when `rise_ok` fires in the whole
+circuit, the error in the sum that grows over a run, the earliest start sample at ff_hot (24.9 ns against at least
+25 ns), the 133 MOSFETs against 100, the draw against the 1.0 uA budget, the hold noise (227 uV against 100 uV), the
+droop through the short reset switches, and mismatch, since without an autozero the StrongARM's offset enters `grew`
+undivided. The rows they touch are listed in `signoff/pending`.
