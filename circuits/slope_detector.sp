@@ -199,10 +199,10 @@ xgrew_out grew_p_bar grew vstore vss slope_inv
 * with every inner node cleared, so the charge it kicked into the copy comes
 * back before the copy is shared. The wider positive input asks for about
 * 2 mV of rise.
-xok_sa a2s ok_start bank vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xok_sb b2s ok_start bank_bar vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xok_ea a2e ok_end bank vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xok_eb b2e ok_end bank_bar vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_sa a2s bank ok_start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_sb b2s bank_bar ok_start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_ea a2e bank ok_end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xok_eb b2e bank_bar ok_end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_arm ok_start ok_end ok_p ok_n ok_fire_bar vstore vss slope_arm wp=1.06 wn=1
 xok_set ok_n ok_q rise_ok vstore vss slope_nor2
 xok_reset ok_p rise_ok ok_q vstore vss slope_nor2

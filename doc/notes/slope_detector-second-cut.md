@@ -62,19 +62,19 @@ holds a rise at 1 kHz. The noise figure is an estimate from .noise, because tran
 | figure | tt | ss_cold | ff_hot | run |
 |---|---|---|---|---|
 | MOSFETs | 133, against 100 in the plan | | | count of the netlist |
-| wrong decisions of 27 (fast copy and steady climb) | 8 | 7 | 9 | `signoff run`, bench slope_detector |
-| draw in fast mode, storage held at 1.45 V | 2.50 uA | 2.31 uA | 3.32 uA | as above |
-| draw in fast mode, storage climbing, hold capacitors included | 3.30 uA | 3.12 uA | 4.05 uA | as above |
-| start sample after the falling edge, mean and earliest | 36.0 and 30.8 ns | 43.6 and 37.3 ns | 29.0 and 24.9 ns | as above |
-| droop of a held rise over 1 ms, slow mode | 1715 uV | 63 uV | 856 uV | as above |
-| standby at 1 kHz | 4.2 nW | 2.5 nW | 430 nW | as above |
+| wrong decisions of 52 (fast copy and steady climb, grew and rise_ok) | 27 | 27 | 31 | `signoff sim signoff/jalrectune.toml slope_detector --corner CORNER` |
+| of them, wrong grew decisions | 2 (at 199 and 27 uV) | 4 | 4 | as above |
+| draw in fast mode, storage held at 1.45 V | 2.20 uA | 2.29 uA | 2.28 uA | as above |
+| draw in fast mode, storage climbing, hold capacitors included | 2.95 uA | 3.11 uA | 3.02 uA | as above |
+| start sample after the falling edge, mean and earliest | 36.0 and 30.8 ns | 43.6 and 37.3 ns | 29.1 and 24.9 ns | as above |
+| droop of a held rise over 1 ms, slow mode | 14 uV | 1.4 uV | 891 uV | as above |
+| standby at 1 kHz | 3.9 nW | 2.5 nW | 429 nW | as above |
 | 3 sigma of the four hold samples, rise difference | 227 uV | 205 uV | 251 uV | `signoff run`, bench slope_noise (estimate from .noise) |
 
-Measured by hand on the bench's steady climb from 1.2 V with a 0.1 ns step (25 mV a step), the rise difference that
-the sum carries was within 21 uV of the simulated one in the first three compared steps, then 65 uV and 157 uV off in
-the next two, and `grew` follows the sign of `pos - neg` in every step. The growing part of the error is not explained
-yet. Its share is not the comparator's and not the sharing's, because `pos - neg` matches the node voltages just before
-the share within 10 uV.
+These are the figures after the `rise_ok` switches were wired right (see below). `rise_ok` now reads low for every
+rise below about 20 mV: the 6% wider input asks for far more than 2 mV, because the StrongARM's input pair starts its
+decision well into strong inversion. Every wrong `rise_ok` is a 9 to 11 mV rise read as too small. The wrong `grew`
+decisions at tt are a fall of 199 uV in the fast copy and a fall of 27 uV on the steady climb.
 
 ## Attempts that failed
 
@@ -113,23 +113,28 @@ compare, and the charge that the clock edge had left on the node inside an end c
 copy still held, about 0.35 mV more rise than its twin had had. The chains now meet their nodes only when the bank is
 free.
 
+**`rise_ok` switches wired gate for source.** The four switches that put copy 2 on the `rise_ok` StrongARM were
+written with the gate and source pins swapped, so the StrongARM's inputs floated near 0.45 V and their kick turned
+those devices on between the kept copy and the bank lines. In the whole circuit the kept copy then rose by about
+45 mV in common mode and several millivolts in its rise during each compare, which is the copy that moved and much of
+the drift of the sum. The four switches now have the bank signal on their gates.
+
 **Latch memory.** The StrongARM's side nodes and common node were not cleared, so each decision leaned towards the
 previous one and the kicked charge did not all return. All inner nodes are now cleared.
 
 ## In the whole circuit
 
-In the search run at tt (`signoff sim signoff/jalrectune.toml search --corner tt`), `grew` read low in all twelve
-steps, so the code alternated between 29 and 30. A shorter rerun of the same deck with the detector's nodes saved
-shows why the held rises are not the rises the search needs. The monitor recharges its divider about 40 ns after the
-falling edge, just after the start sample, and takes about 7.4 mV from storage inside every rise window, so the rises
-the hold nodes held in the first two steps were about 0 and -1.3 mV. In the same run the copy that `rise_ok` reads moved by
-about 45 mV in common mode while its StrongARM fired, which the detector bench never showed, and `rise_ok` read high
-for a held rise of -1.3 mV. That second fault is not explained yet.
+In the search run at tt of the commit that brought this cut in (`signoff run`, bench search), `grew` read low in all
+twelve steps, so the code alternated between 29 and 30. A shorter rerun of the same deck with the detector's nodes
+saved showed two causes. The four `rise_ok` switches were wired gate for source (see below), which moved the kept copy
+during every compare. And the monitor recharges its divider about 40 ns after the falling edge, just after the start
+sample, taking about 7.4 mV from storage inside every rise window, so the rises the hold nodes held in the first two
+steps were about 0 and -1.3 mV.
 
 ## Open items
 
-These are open: the monitor's recharge inside the rise window, the copy that moves when `rise_ok` fires in the whole
-circuit, the error in the sum that grows over a run, the earliest start sample at ff_hot (24.9 ns against at least
+These are open: the `rise_ok` threshold, the monitor's recharge inside the rise window, the few wrong `grew`
+decisions within 200 uV, the earliest start sample at ff_hot (24.9 ns against at least
 25 ns), the 133 MOSFETs against 100, the draw against the 1.0 uA budget, the hold noise (227 uV against 100 uV), the
-droop through the short reset switches, and mismatch, since without an autozero the StrongARM's offset enters `grew`
+droop at ff_hot through the short reset switches, and mismatch, since without an autozero the StrongARM's offset enters `grew`
 undivided. The rows they touch are listed in `signoff/pending`.
