@@ -6,13 +6,14 @@
 * to flip on numerical ringing when the StrongARM fires.
 .option method=gear
 
-* trial storage before and after the step at 0.6 us
+* trial storage before and after the step at 0.85 us, in the high phase of
+* the clock, while the monitor ties its divider to storage
 .param vinit = 0.8
 .param vtest = 1.2
 .param opt = 0
 
 * storage, 10 nF behind 5 ohm
-vsrc vsrc 0 pwl(0 {vinit} 0.6u {vinit} 0.65u {vtest})
+vsrc vsrc 0 pwl(0 {vinit} 0.85u {vinit} 0.9u {vtest})
 rsrc vsrc vstore 5
 cstore vstore 0 10n
 
@@ -58,7 +59,8 @@ let errors = vector(4)
 
 * Rising trials start below the power-on trip, so the state starts reset. Falling
 * trials start 80 mV above the upper threshold, where the first decision sets it.
-* Ready high after the decision at 1.25 us means the threshold lies below the
+* The monitor samples on the falling edges at 1.0 and 1.5 us and decides
+* after each. Ready high at 1.85 us means the threshold lies below the
 * trial, whichever way storage came. Eight trials over 128 mV leave 0.5 mV. A
 * threshold outside the window, or a trial that did not finish, gives 999.
 let k = 0
@@ -75,9 +77,9 @@ repeat 4
     let trial = (lo + hi) / 2
     alterparam vtest = $&trial
     reset
-    tran 10n 1.6u
+    tran 10n 1.85u
     let last = length(time) - 1
-    if time[last] lt 1.59e-6
+    if time[last] lt 1.84e-6
       let failed = 1
     end
     if v(ready)[last] gt trial / 2

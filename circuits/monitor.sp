@@ -52,8 +52,13 @@ cw2 p2 vss 0.5f
 .ends monitor_nor3
 
 * clock phases
-xck1 clk ckb vstore vss monitor_inv
-xck2 ckb ck vstore vss monitor_inv
+* The monitor runs on the inverted clock: ck is high while clk is low. Its
+* divider and delay capacitor are recharged from storage in the high phase of
+* clk, after the detector has taken the end of the rise and before it takes
+* the start of the next, so none of that charge falls inside a rise window.
+* It samples at the falling edge of clk and decides in the low phase.
+xck1 clk ck vstore vss monitor_inv
+xck2 ck ckb vstore vss monitor_inv
 
 * The StrongARM fires on a copy of ck delayed by about 40 ns, so that the sampled
 * divider has settled to well under 0.1 mV before the decision.

@@ -197,15 +197,28 @@ xgrew_out grew_p_bar grew vstore vss slope_inv
 * rise_ok on copy 2 of the current rise
 * The StrongARM is reset again at tap3 while it still sits on the same copy,
 * with every inner node cleared, so the charge it kicked into the copy comes
-* back before the copy is shared. The wider positive input asks for about
-* 2 mV of rise.
+* back before the copy is shared. The threshold is a charge step: connect
+* lifts the end copy through the small MIM from tap1 to tap3, around the
+* compare, while the copy sits on ok_end, so the held rise must exceed
+* C(kick) / 2.45 pF of storage: with 1 x 1 um about 1.1, 1.4 and 2.0 mV at
+* 1.2, 1.47 and 1.75 V at tt. The charge leaves again at tap3, long before
+* the copy is shared in the next compare.
 xok_sa a2s bank ok_start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_sb b2s bank_bar ok_start vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_ea a2e bank ok_end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xok_eb b2e bank_bar ok_end vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xok_arm ok_start ok_end ok_p ok_n ok_fire_bar vstore vss slope_arm wp=1.06 wn=1
-xok_set ok_n ok_q rise_ok vstore vss slope_nor2
-xok_reset ok_p rise_ok ok_q vstore vss slope_nor2
+xok_kick ok_end connect sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+* Its twin on ok_start, to vss, gives both inputs the same small node, so the
+* StrongARM's kickback moves both alike before the hold copies take it up.
+xok_kick_twin ok_start vss sky130_fd_pr__cap_mim_m3_1 w=1 l=1
+xok_arm ok_start ok_end ok_p ok_n ok_fire_bar vstore vss slope_arm
+* Each output sees one inverter, so the latch's state never loads one side
+* of the StrongARM more than the other; the NAND latch is set by the
+* inverted outputs.
+xok_p_inv ok_p ok_p_bar vstore vss slope_inv
+xok_n_inv ok_n ok_n_bar vstore vss slope_inv
+xok_set ok_p_bar ok_q_bar rise_ok vstore vss slope_nand2
+xok_reset ok_n_bar rise_ok ok_q_bar vstore vss slope_nand2
 
 * Wire loads
 cw_clk clk vss 2f
@@ -235,7 +248,9 @@ cw_pos pos vss 2f
 cw_neg neg vss 2f
 cw_ok_start ok_start vss 1f
 cw_ok_end ok_end vss 1f
-cw_ok_q ok_q vss 1f
+cw_ok_q_bar ok_q_bar vss 1f
+cw_ok_p_bar ok_p_bar vss 1f
+cw_ok_n_bar ok_n_bar vss 1f
 cw_grew grew vss 2f
 cw_rise_ok rise_ok vss 2f
 .ends slope_detector

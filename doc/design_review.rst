@@ -81,7 +81,7 @@ Results are from the schematic.
      - Slope detector draw and size: the first cut drew about 12 uA in fast mode, more than the net harvest five codes off, and its 491 MOSFETs made up two thirds of the whole circuit's run time. In the first whole run storage fell from 1.45 to 0.95 V and the monitor never released.
      - blocking
      - Second cut: chopped integrating comparators on the same hold nodes, self-timed phases, a handful of gates (see the note on the second cut).
-     - Second cut (133 MOSFETs, 2.5 uA with storage held at 1.45 V in fast mode) lets the whole-circuit run finish in 22 minutes of CPU at tt, where the first cut needed about 100. Its decisions are not right yet: 8, 7 and 9 wrong on the detector bench, and grew read low in every step of the tt search run. Open, listed.
+     - Second cut (137 MOSFETs, 2.2 uA with storage held at 1.45 V in fast mode, detector bench at tt) lets the whole-circuit run finish in 22 to 28 minutes of CPU at tt, where the first cut needed about 100. With the charge-step `rise_ok` threshold the detector bench at tt gives 3 wrong decisions of 52 (two grew within 200 uV, one rise_ok on the first compare after the uic start), and the tt search run settles in 6 steps. The MOSFET count, the draw against 1.0 uA and the other corners stay open, listed.
    * - 14
      - Start code never loaded: with storage precharged the monitor releases on the first rising clock edge, before any falling edge, and the counter kept its power-up value.
      - blocking
@@ -90,8 +90,8 @@ Results are from the schematic.
    * - 15
      - Monitor draw in fast mode: the first-cut monitor recharges about 2.5 pC every period, about 5 uA at 2 MHz.
      - major
-     - Not made yet; it belongs to the corner work. The monitor must decide once every few periods with its recharge in the high phase.
-     - Measured in the whole circuit at tt, RF off, 1.45 V, storage held: the monitor draws 5.97 uA against the 1.0 uA budget. In the tt search run its recharge lands about 40 ns after the falling edge, just after the start sample, and takes about 7.4 mV from every rise window. The per-step macro current is printed by the search bench. Open.
+     - The monitor now runs on the inverted clock, so its divider and delay capacitor recharge in the high phase, outside the rise window, and it samples and decides in the low phase (see the note on the monitor's recharge). The draw itself is not cut yet; deciding once every few periods belongs to the corner work.
+     - Before the change, in the whole circuit at tt, RF off, 1.45 V, storage held: the monitor drew 5.97 uA against the 1.0 uA budget, and its recharge took about 7.4 mV from every rise window (rises about 7 mV five codes off in the tt search run). After it, the tt search run's rises five codes off are 6.7 to 9.9 mV and it settles in 6 steps; the monitor bench at tt gives all four thresholds within 23 mV at 3 sigma of 30 samples. The draw is open.
    * - 16
      - Error in proportion to the climb: the preamplifier compares quantities of 12 to 25 mV taken in different phases, so a gain difference of 1% between phases gives 0.12 to 0.25 mV.
      - major
@@ -101,7 +101,7 @@ Results are from the schematic.
      - Whole-circuit run cost and start: a uic start took about 70 pC from 250 pF before the first step, and twelve steps cost 90 to 120 minutes a corner.
      - major
      - The search bench settles the whole circuit with RF off at the precharge voltage (60 us, the clock running for its last six periods), checks the settled state over 0.25 us, and starts the run from it with KLU and 0.25 us of RF settling.
-     - Search bench at tt: storage moves by -8.0 mV over the first 0.25 us of the settled state with the clock running and RF off (the 1 Mohm load and the macro's fast-mode draw), where the uic start took about 280 mV; the twelve steps took 22 minutes of CPU.
+     - Search bench at tt: storage moves by -8.0 mV over the first 0.25 us of the settled state with the clock running and RF off (the 1 Mohm load and the macro's fast-mode draw), where the uic start took about 280 mV; the twelve steps took 22 minutes of CPU. With the monitor's recharge moved into the high phase the check reads -17.6 mV, since its 0.25 us now holds that recharge, and the steps took 27.7 minutes.
    * - 18
      - Limiter below onset: the gate follows storage through 5 pF, so a fast charge turns the shunt on below onset.
      - major

@@ -38,27 +38,33 @@ and its folder under `build/signoff/` keeps the decks and logs.
 | main function, -15 dBm into 1.2 V | storage current | 6.12 uA (code 25) | 5.60 uA (code 14) | 6.92 uA (code 39) | at least 1.2 uA | schematic; `signoff run`, bench harvest |
 | PCE, -10 dBm into 1.2 V | pce_pct | 18.9% | 18.0% | 20.1% | at least 15% | schematic; `signoff run`, bench pce |
 | tuning range, L -8% to +8% | spare codes low / high | 16 / 29 | 8 / 41 | 30 / 13 | at least 2 each | schematic; `signoff run`, bench tuning_range |
-| search, fast mode, -10 dBm | settle steps | 13 (holds the start code 29; best 24) | 13 (holds 19; best 14) | 13 (holds 43; best 38) | at most 10 | schematic; `signoff sim ... search --corner CORNER` |
+| search, fast mode, -10 dBm | settle steps | 6 (29 to 26; best 24) | 6 (19 to 14; best 14) | 13 (holds 43; best 38) | at most 10 | schematic; `signoff sim ... search --corner CORNER` |
 | start-up, -10 dBm, 20 pF from zero | released, early steps | 0, 0 (storage 1.8 mV after 5 us) | 0, 0 (1.8 mV) | 0, 0 (3.4 mV) | 1, 0 | schematic; `signoff run`, bench startup |
-| monitor thresholds, 3 sigma of 30 | error | all four met | rising within 29.2 mV; falling 1.1 V and 1.3 V missed (up to 1174 and 579 mV) | all four met | within 50 mV | schematic; `signoff run`, bench monitor |
+| monitor thresholds, 3 sigma of 30 | error | all four met, within 23.0 mV | rising within 35.0 mV; falling 1.1 V and 1.3 V missed (up to 1174 and 579 mV) | all four met, within 28.7 mV | within 50 mV | schematic; `signoff sim ... monitor --corner CORNER` |
 | limiter onset at 100 nA, 3 sigma of 30 | storage voltage | 1.833 to 1.868 V | 1.832 to 1.867 V | 1.843 to 1.878 V | 1.80 to 1.90 V | schematic; `signoff run`, bench limiter |
 | limiter clamp at 100 uA, 3 sigma of 30 | storage voltage | 1.895 V | 1.890 V | 1.918 V | at most 1.95 V | schematic; `signoff run`, bench limiter |
 | limiter loop, 12 cases | worst phase margin | 54.6 deg | 49.3 deg | 61.2 deg | at least 45 deg | schematic; `signoff run`, bench limiter_loop |
 | standby, RF off, 1 kHz, 1.2 V | power | 24.0 nW (detector 1.5 nW) | | | at most 100 nW | schematic; `signoff sim ... standby --corner tt` |
 | limiter fast charge, 20 pF / 250 pF (our own) | peak storage | 1.838 / 1.776 V | 1.911 / 1.829 V | 1.775 / 1.760 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
 | limiter feed step (our own) | peak storage | 2.172 V | 2.147 V | 2.248 V | at most 1.95 V | schematic; `signoff run`, bench limiter_transient |
-| slope detector (our own) | wrong decisions of 52 | 27 | 27 | 31 | 0 | schematic; `signoff sim ... slope_detector --corner CORNER` |
-| slope detector droop over 1 ms (our own) | held rise | 14 uV | 1.4 uV | 891 uV | at most 100 uV | schematic; as above |
+| slope detector (our own) | wrong decisions of 52 | 3 | 2 | 6 | 0 | schematic; `signoff sim ... slope_detector --corner CORNER` |
+| slope detector droop over 1 ms (our own) | held rise | 14.6 uV | 1.2 uV | 891 uV | at most 100 uV | schematic; as above |
 | slope detector noise (our own) | 3 sigma, hold samples | 227 uV | 205 uV | 251 uV | at most 150 uV | estimate from .noise; `signoff run`, bench slope_noise |
 | stretch: reverse leakage, 1.5 V, 70 C | current | 2.09 nA | 0.51 nA | 8.40 nA | at most 2 nA | schematic; `signoff run`, bench leakage |
 | stretch: -20 dBm into 1.0 V | storage current | 1.22 uA | | | at least 1.0 uA | schematic; `signoff run`, bench low_power |
 | model agreement | error | not built | | | at most 10% | the model is not built yet |
 
 Every `signoff run` figure is from a clean-clone run of `.ci/run` on the commit that brought in the second-cut slope
-detector (3211 s of wall time and 325 minutes of CPU for the sign-off run). A later commit corrects the wiring of the
-detector's `rise_ok` switches; the search, detector and standby figures marked `signoff sim` were made on that
-correction, and the start-up run, in which storage never passes 4 mV and the detector never runs, was not repeated. The best code of the harvesting rows comes from the rectifier's simulated input admittance,
-refined by transistor runs at the neighbouring codes, until the model exists.
+detector (3211 s of wall time and 325 minutes of CPU for the sign-off run). The figures marked `signoff sim` were made
+on the commit that gives the detector's `rise_ok` its charge-step threshold and runs the monitor on the inverted clock,
+so that its recharge falls outside the rise window. The start-up run, in which storage never passes 4 mV and the
+detector never runs, was not repeated on it. The best code of the harvesting rows comes from the rectifier's simulated
+input admittance, refined by transistor runs at the neighbouring codes, until the model exists.
+
+At ff_hot the search holds its start code because the limiter's shunt gate leaves the settling run near 0.50 V, where
+the shunt takes the harvest. The gate integrates at about 0.1 mV/us, so 60 us of settling from zero is far too short
+for it there. Giving the limiter's divider and gate their levels below onset as initial conditions of the settling run
+made it worse in a trial (gate near 0.6 V, storage falling to 0.93 V at tt), so that trial was dropped.
 
 Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
 
@@ -73,7 +79,7 @@ make search SPEED=fast PAV=-10 START=+5
 
 It first finds the best static code by transistor runs, then settles the whole circuit with RF off at the 1.45 V
 precharge (60 us, the clock running for the last six periods), checks that the settled state holds storage, and runs
-the twelve steps from it with KLU. The twelve steps take about 22 minutes of CPU at tt with the second-cut detector.
+the twelve steps from it with KLU. The twelve steps take about 28 minutes of CPU at tt with the second-cut detector.
 The run prints the code, rise, storage voltage, the macro's current and the limiter's shunt gate at each step. Its
 open faults are described in `signoff/pending`.
 

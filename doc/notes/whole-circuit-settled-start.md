@@ -28,3 +28,16 @@ Results at tt, schematic, from `signoff sim signoff/jalrectune.toml search --cor
 the 0.25 us check, and the twelve steps take 22 minutes of CPU with KLU and a 20 ps step. A 25 ps step was tried on
 the rectifier and bank at -10 dBm and 1.6 V: the storage current at codes 23, 24 and 25 moved by less than 0.4%, but
 the difference between codes 23 and 24 moved from 0.127 to 0.087 uA, so the runs keep 20 ps.
+
+## The limiter's gate at ff_hot
+
+**Failure.** In the search run at ff_hot the code held its start code 43 for all twelve steps. The limiter's shunt gate
+left the settling run near 0.50 V and stayed there, so the shunt took the harvest and every rise was under 0.26 mV,
+below `rise_ok`. At tt and ss_cold the gate left the settling run at 0.07 and 0 V. The OTA moves the gate at about
+0.1 mV/us through its 0.57 nA tail, so the 60 us from `uic` cannot bring it down from where the first microseconds
+leave it.
+
+**Trial.** The settling run was given the divider's levels below onset and a gate at 0 V as initial conditions. That made
+it worse: at tt the gate left the settling run near 0.65 V and storage fell from 1.45 to 0.93 V during the steps, and at
+ff_hot to 1.13 V (`signoff sim signoff/jalrectune.toml search --corner tt` and `--corner ff_hot`). The trial was
+dropped. A settling run that lets the limiter reach its state below onset, as a climb from zero does, is still open.
