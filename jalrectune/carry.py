@@ -197,9 +197,8 @@ def run(runner):
     feed = -draw
     if not 0 < feed < 50e-6:
         raise measure.MeasureError(f"the settled macro and load draw {feed * 1e6:.3g} uA, outside 0 to 50 uA")
-    before = search.cpu_seconds()
     runner.run("carry", deck(codes, first_code, feed), parents=("bank",))
-    cpu = (search.cpu_seconds() - before) / 60
+    cpu = runner.cpu_seconds["carry"] / 60
     rises, volts, banks, logged, ideal = read(runner.folder, codes)
     if logged != codes:
         mismatch = next(index for index, (got, want) in enumerate(zip(logged, codes)) if got != want)

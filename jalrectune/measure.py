@@ -63,6 +63,41 @@ def step_rises(times, storage, edges, delay=0.0):
     return ends - starts
 
 
+def window_rises(times, storage, starts, ends):
+    """Rise of storage over each window, from starts[i] to ends[i]."""
+    times, storage = _checked(times, storage)
+    starts, ends = np.asarray(starts, dtype=float), np.asarray(ends, dtype=float)
+    if starts.ndim != 1 or starts.shape != ends.shape or starts.size < 1:
+        raise MeasureError("each window needs one start and one end")
+    if np.any(ends <= starts):
+        raise MeasureError("a window ends before it starts")
+    if starts.min() < times[0] or ends.max() > times[-1]:
+        raise MeasureError("a window lies outside the waveform")
+    return np.interp(ends, times, storage) - np.interp(starts, times, storage)
+
+
+def first_crossings(times, values, level, after, falling=False):
+    """The first instant after each of the times in after at which values crosses level, by interpolation.
+
+    level may be a number or an array with one entry a time point (a level that follows storage).
+    """
+    times, values = _checked(times, values)
+    level = np.broadcast_to(np.asarray(level, dtype=float), times.shape)
+    above = values > level
+    passed = (above[:-1] & ~above[1:]) if falling else (~above[:-1] & above[1:])
+    indices = np.flatnonzero(passed)
+    found = []
+    for start in np.asarray(after, dtype=float):
+        later = indices[times[indices + 1] > start]
+        if not later.size:
+            raise MeasureError(f"the waveform does not cross its level after {start:.4g} s")
+        index = later[0]
+        before, beyond = values[index] - level[index], values[index + 1] - level[index + 1]
+        share = before / (before - beyond)
+        found.append(max(start, times[index] + share * (times[index + 1] - times[index])))
+    return np.array(found)
+
+
 def settle_steps(codes, best, window=2):
     """Steps until the code stays within window codes of best for the rest of the record.
 

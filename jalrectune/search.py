@@ -6,14 +6,17 @@ python -m jalrectune.search --speed fast --pav -10 --start +5 [--corner tt] [--t
 import argparse
 import dataclasses
 import math
-import resource
 import sys
 
 import numpy as np
 
 from . import antenna, harvest, measure, spice
 
-PERIOD = {"fast": 500e-9}
+# 500 ns is exactly 434 RF periods, so a clock locked to the carrier would sample the same RF phase at every step
+# and the ripple would cancel in every rise. The bench clock runs 0.382 of an RF period longer, so the sampling
+# phase walks round the carrier from step to step as it does on a die with its own clock.
+CLOCK_OFFSET = 0.382 / antenna.FREQUENCY
+PERIOD = {"fast": 500e-9 + CLOCK_OFFSET}
 STEPS = 12
 START_DELAY = 25e-9
 STORAGE = 250e-12
@@ -27,8 +30,11 @@ SETTLE_PERIODS = 6
 CHECK_LENGTH = 250e-9
 # the first falling clock edge comes this long after RF is switched on
 RF_SETTLE = 250e-9
+# the detector's start sample: its start nodes let go as this node falls through the level below
+DETECTOR_START = "v(xdut.xdet.tap)"
+DETECTOR_START_LEVEL = 0.45
 LOGGED = ["v(vstore)", "v(clk)", "v(ready)", "v(rf_p)", "v(rf_n)", "i(vmacro)", "v(xdut.xlim.out)", "v(xdut.clamp)",
-          "v(xdut.grew)", "v(xdut.rise_ok)"] + [f"v(c{bit})" for bit in range(6)]
+          "v(xdut.grew)", "v(xdut.rise_ok)", DETECTOR_START] + [f"v(c{bit})" for bit in range(6)]
 
 
 @dataclasses.dataclass
@@ -36,6 +42,8 @@ class Step:
     time: float
     code: int
     rise: float
+    period_change: float
+    start_delay: float
     storage: float
     macro_current: float
     shunt_gate: float
@@ -168,23 +176,27 @@ def read(runner, period, steps=STEPS):
     edges = edges[edges >= released[0]][:steps + 1]
     if len(edges) < 3:
         raise measure.MeasureError("the logic was released too late for two steps to be measured")
-    rises = measure.step_rises(times, storage, edges, START_DELAY)
+    # each rise over the detector's own window: from its start sample to the clock's rising edge, where its end
+    # nodes let go, both read off this run's waveforms
+    starts = measure.first_crossings(times, named[DETECTOR_START], DETECTOR_START_LEVEL, edges[:-1], falling=True)
+    ends = measure.first_crossings(times, named["v(clk)"], storage / 2, edges[:-1] + period / 4)
+    if np.any(ends >= edges[1:]):
+        raise measure.MeasureError("a rising clock edge was not found inside its step")
+    rises = measure.window_rises(times, storage, starts, ends)
+    changes = measure.step_rises(times, storage, edges)
     record = []
     for index, edge in enumerate(edges[:-1]):
         # the code applied on this falling edge, read at the end of its step
         sample = edges[index + 1] - 1e-9
         code = sum(high(f"v(c{bit})", sample) << bit for bit in range(6))
         window = (times >= edge) & (times < edges[index + 1])
-        record.append(Step(edge, int(code), rises[index], float(np.interp(sample, times, storage)),
+        record.append(Step(edge, int(code), rises[index], changes[index], starts[index] - edge,
+                           float(np.interp(sample, times, storage)),
                            float(np.mean(named["i(vmacro)"][window])),
                            float(np.mean(named["v(xdut.xlim.out)"][window])),
                            float(np.mean((named["v(rf_p)"][window] + named["v(rf_n)"][window]) / 2)),
                            bool(high("v(ready)", sample))))
     return record
-
-
-def cpu_seconds():
-    return resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
 
 def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="search"):
@@ -194,9 +206,9 @@ def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="searc
     runner.run(f"{tag}_settle", settle_deck(start_code, period), parents=parents)
     found, _ = runner.run(f"{tag}_check", check_deck(start_code, period), parents=parents)
     (change,) = spice.need(found, "storage_change_mv")
-    before = cpu_seconds()
     runner.run(tag, deck(pav_dbm, start_code, period, steps), parents=parents)
-    figures = {"storage_change_rf_off_mv": change, "whole_cpu_minutes": (cpu_seconds() - before) / 60}
+    figures = {"storage_change_rf_off_mv": change, "whole_cpu_minutes": runner.cpu_seconds[tag] / 60,
+               "settle_cpu_minutes": runner.cpu_seconds[f"{tag}_settle"] / 60}
     return read(runner, period, steps), figures
 
 
@@ -227,10 +239,13 @@ def settle_figures(record, best, start_code):
 
 
 def print_record(record):
-    print(f"{'step':>4} {'code':>4} {'rise mV':>8} {'storage V':>9} {'macro uA':>9} {'shunt gate V':>12} "
-          f"{'rf cm mV':>8} ready")
+    print("rise: storage over the detector's window, from its start sample to the rising clock edge; period: over the "
+          "whole step")
+    print(f"{'step':>4} {'code':>4} {'rise mV':>8} {'period mV':>9} {'start ns':>8} {'storage V':>9} {'macro uA':>9} "
+          f"{'shunt gate V':>12} {'rf cm mV':>8} ready")
     for index, step in enumerate(record, 1):
-        print(f"{index:4d} {step.code:4d} {step.rise * 1e3:8.3f} {step.storage:9.4f} {step.macro_current * 1e6:9.3f} "
+        print(f"{index:4d} {step.code:4d} {step.rise * 1e3:8.3f} {step.period_change * 1e3:9.3f} "
+              f"{step.start_delay * 1e9:8.1f} {step.storage:9.4f} {step.macro_current * 1e6:9.3f} "
               f"{step.shunt_gate:12.4f} {step.common_mode * 1e3:8.2f} {int(step.ready)}")
 
 

@@ -102,19 +102,31 @@ class Runner:
         self.folder.mkdir(parents=True, exist_ok=True)
         (self.folder / ".spiceinit").write_text("\n".join(SPICEINIT) + "\n")
         self.count = 0
+        # CPU seconds of each run, user and system, from the operating system
+        self.cpu_seconds = {}
 
     def run(self, name, body, parents=("bank",)):
-        """Run one deck; returns (printed values, log text). Any ngspice error raises SpiceError."""
+        """Run one deck; returns (printed values, log text). Any ngspice error raises SpiceError.
+
+        The run's CPU time, from the operating system, is kept in cpu_seconds under its name.
+        """
         self.count += 1
         deck = self.folder / f"{name}.sp"
         lines = [f"* {name} at {self.corner.name}", *self.header, *(inline(parent) for parent in parents), body, ".end", ""]
         deck.write_text("\n".join(lines))
         environment = dict(os.environ, SPICE_USERINIT_DIR=str(self.folder), OMP_NUM_THREADS="1")
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
-                              stdin=subprocess.DEVNULL, capture_output=True, text=True)
-        log = done.stdout + done.stderr
+        output = self.folder / f"{name}.out"
+        with output.open("w") as stream:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, env=environment,
+                                       stdin=subprocess.DEVNULL, stdout=stream, stderr=subprocess.STDOUT)
+            # wait4 gives this child's own resource usage, which stays right when runs go side by side in threads
+            _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu_seconds[name] = usage.ru_utime + usage.ru_stime
+        log = output.read_text(errors="replace")
+        output.unlink()
         (self.folder / f"{name}.log").write_text(log)
-        if problems := errors(log) or ([f"exit code {done.returncode}"] if done.returncode else []):
+        if problems := errors(log) or ([f"exit code {process.returncode}"] if process.returncode else []):
             raise SpiceError(f"{deck}: {problems[0]}")
         return values(log), log
 

@@ -17,12 +17,19 @@ PERIOD = search.PERIOD["fast"]
 ZERO_LENGTH = 5e-6
 PRESET_V = 0.6
 PRESET_LENGTH = 3.5e-6
+# Each run is looked at once on the way. A run from zero that has not passed 0.1 V after 1.5 us (about 1.3 uA into
+# 20 pF, where the cold start plans 0.6 V) cannot reach the release within its length, and a run from 0.6 V that has
+# gained less than 50 mV after 1 us has stalled, so both stop there and say so.
+ZERO_CHECK = (1.5e-6, 0.1)
+PRESET_CHECK = (1.0e-6, PRESET_V + 0.05)
+# A run from 0.6 V asks whether the latch, preset either way, raises ready early. Past the power-on trip (0.7 to
+# 1.0 V) and two of the monitor's decisions it is a start-up like any other, so it stops just below the early limit.
+PRESET_STOP_V = 1.3
 # a ready rise below the monitor's upper threshold less its 50 mV window is early
 EARLY_BELOW = 1.35
 SEEDS = {"zero": 1, "preset_set": 2, "preset_clear": 3}
 PLATEAU_VOLTS = (0.2, 0.4, 0.6, 0.8, 1.0, 1.2, 1.4)
 LOGGED = ["v(vstore)", "v(ready)"] + [f"v(c{bit})" for bit in range(6)]
-CPU = re.compile(r"Total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)")
 
 
 def figures(times, storage, ready, bits):
@@ -84,13 +91,24 @@ xdut rf_p rf_n vstore 0 clk vref ibias 0 {ties} c0 c1 c2 c3 c4 c5 ready jalrectu
 {search.bench_sources(clock)}"""
 
 
-def transient(length):
+def transient(length, check, stop_above=None):
+    """The run, looked at once at check = (time, least storage voltage); stopped there if storage is below it."""
+    at, least = check
+    stop = f"  stop when v(vstore) > {stop_above:g}\n" if stop_above is not None else ""
     return f"""
 .tran 20p {length:g} 0 20p uic
 .control
 set num_threads=1
 save {' '.join(LOGGED)}
+stop when time > {at:g}
 run
+let storage_now = v(vstore)
+let checked_v = storage_now[length(storage_now) - 1]
+print checked_v
+if checked_v > {least:g}
+  delete all
+{stop}  resume
+end
 rusage time
 wrdata startup.txt {' '.join(LOGGED)}
 .endc
@@ -99,7 +117,7 @@ wrdata startup.txt {' '.join(LOGGED)}
 
 def zero_deck(start_code):
     clock = search.clock_source(PERIOD, PERIOD / 2)
-    return bench(SEEDS["zero"], start_code, PAV, f"cstore vstore 0 {STORAGE:g}", clock) + transient(ZERO_LENGTH)
+    return bench(SEEDS["zero"], start_code, PAV, f"cstore vstore 0 {STORAGE:g}", clock) + transient(ZERO_LENGTH, ZERO_CHECK)
 
 
 def held_deck(seed, start_code, volts, write_state=True):
@@ -126,19 +144,17 @@ def preset(path, latch_set):
 
 def preset_deck(seed, start_code):
     clock = search.clock_source(PERIOD, PERIOD / 2)
-    return bench(seed, start_code, PAV, f"cstore vstore 0 {STORAGE:g}", clock, ic_file="settled.ic") + transient(PRESET_LENGTH)
+    return (bench(seed, start_code, PAV, f"cstore vstore 0 {STORAGE:g}", clock, ic_file="settled.ic")
+            + transient(PRESET_LENGTH, PRESET_CHECK, PRESET_STOP_V))
 
 
-def read(folder):
+def read(folder, check):
+    """The run's figures, with whether it stopped at its check and how long it ran."""
     times, (storage, ready, *bits) = spice.read_table(folder / "startup.txt", len(LOGGED))
-    return figures(times, storage, ready, bits)
-
-
-def cpu_minutes(log):
-    found = CPU.findall(log)
-    if not found:
-        raise spice.SpiceError("ngspice printed no analysis time")
-    return float(found[-1]) / 60
+    found = figures(times, storage, ready, bits)
+    found["stalled"] = float(times[-1] < check[0] * 1.001 and storage[-1] <= check[1])
+    found["run_us"] = float(times[-1] * 1e6)
+    return found
 
 
 def trim(runner):
@@ -149,8 +165,8 @@ def trim(runner):
 
 def zero_run(folder):
     runner = spice.Runner(folder)
-    _, log = runner.run("startup_zero", zero_deck(trim(runner)), parents=("bank",))
-    return read(runner.folder) | {"cpu_minutes": cpu_minutes(log)}
+    runner.run("startup_zero", zero_deck(trim(runner)), parents=("bank",))
+    return read(runner.folder, ZERO_CHECK) | {"cpu_minutes": runner.cpu_seconds["startup_zero"] / 60}
 
 
 def preset_run(folder, latch_set):
@@ -158,8 +174,8 @@ def preset_run(folder, latch_set):
     seed = SEEDS["preset_set" if latch_set else "preset_clear"]
     runner.run("startup_settle", held_deck(seed, trim(runner), PRESET_V), parents=("bank",))
     preset(runner.folder / "settled.ic", latch_set)
-    _, log = runner.run("startup_preset", preset_deck(seed, trim(runner)), parents=("bank",))
-    return read(runner.folder) | {"cpu_minutes": cpu_minutes(log)}
+    runner.run("startup_preset", preset_deck(seed, trim(runner)), parents=("bank",))
+    return read(runner.folder, PRESET_CHECK) | {"cpu_minutes": runner.cpu_seconds["startup_preset"] / 60}
 
 
 def plateau(volts, currents):
@@ -238,7 +254,7 @@ def run():
 
 def main(argv):
     """Figures of a run folder that already holds startup.txt: python3 -m jalrectune.startup FOLDER."""
-    for name, value in read(Path(argv[1])).items():
+    for name, value in read(Path(argv[1]), ZERO_CHECK).items():
         print(f"{name} = {value:.6g}")
     return 0
 

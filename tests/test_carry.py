@@ -24,10 +24,11 @@ def test_sequence_takes_every_carry_up_and_back():
 def test_code_sources_move_one_nanosecond_after_each_falling_edge():
     lines = carry.code_sources([31, 32], 31).split("\n")
     assert len(lines) == 6
-    # bit 5 rises on the second falling edge, at 250 ns + 500 ns + 1 ns
+    # bit 5 rises on the second falling edge, one clock period after the first at 250 ns, plus 1 ns
     points = [float(value) for value in lines[5].split("pwl(")[1].rstrip(")").split()]
     assert points[:2] == [0.0, 0.0]
-    assert points[2] == pytest.approx(751e-9) and points[4] == pytest.approx(752e-9)
+    second_edge = 250e-9 + carry.PERIOD
+    assert points[2] == pytest.approx(second_edge + 1e-9) and points[4] == pytest.approx(second_edge + 2e-9)
     assert points[5] == pytest.approx(1.8)
 
 
@@ -62,3 +63,10 @@ def test_figures_fail_on_a_garbled_record():
     rises[5] = np.nan
     with pytest.raises(measure.MeasureError):
         carry.figures(rises, volts, banks, codes, first, rises.copy())
+
+
+def test_clock_period_walks_round_the_rf_carrier():
+    # a period that is a whole number of RF periods would sample one RF phase at every step
+    cycles = carry.PERIOD * 868e6
+    assert 0.1 < cycles % 1 < 0.9
+    assert carry.PERIOD == pytest.approx(500e-9, rel=2e-3)

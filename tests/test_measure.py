@@ -63,6 +63,38 @@ def test_step_rises_follow_the_edges_and_the_delay():
         measure.step_rises(times, storage, [0.5e-6, 4e-6])
 
 
+def test_window_rises_take_each_window_alone():
+    times = np.linspace(0, 2e-6, 2001)
+    storage = 1.45 + np.where(times < 1e-6, 20e-3 * times / 1e-6, 20e-3 + 5e-3 * (times - 1e-6) / 1e-6)
+    rises = measure.window_rises(times, storage, [0.1e-6, 1.2e-6], [0.35e-6, 1.6e-6])
+    assert rises[0] == pytest.approx(20e-3 * 0.25, rel=1e-6)
+    assert rises[1] == pytest.approx(5e-3 * 0.4, rel=1e-6)
+    # start and end swapped must fail, not come back with the sign turned
+    with pytest.raises(measure.MeasureError):
+        measure.window_rises(times, storage, [0.35e-6], [0.1e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.window_rises(times, storage, [0.1e-6], [2.5e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.window_rises(times, storage, [0.1e-6, 0.2e-6], [0.3e-6])
+
+
+def test_first_crossings_find_the_edge_that_was_asked_for():
+    times = np.linspace(0, 1e-6, 1001)
+    # a clock of 400 ns period, high from 100 ns to 300 ns, with 10 ns edges
+    phase = (times - 100e-9) % 400e-9
+    clock = np.clip(np.minimum(phase, 210e-9 - phase) / 10e-9, 0, 1) * 1.4
+    rising = measure.first_crossings(times, clock, 0.7, [0.0, 0.35e-6])
+    assert rising == pytest.approx([105e-9, 505e-9], abs=1e-10)
+    falling = measure.first_crossings(times, clock, 0.7, [0.0, 0.35e-6], falling=True)
+    assert falling == pytest.approx([305e-9, 705e-9], abs=1e-10)
+    # a level that follows a supply: half of a supply that is 1.4 V everywhere is the same edge
+    assert measure.first_crossings(times, clock, np.full(times.shape, 0.7), [0.0]) == pytest.approx([105e-9], abs=1e-10)
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossings(times, clock, 0.7, [0.95e-6])
+    with pytest.raises(measure.MeasureError):
+        measure.first_crossings(times, clock, 2.0, [0.0])
+
+
 def test_settle_counts_the_last_step_outside_the_window():
     assert measure.settle_steps([30, 31, 30, 29, 28, 27, 26, 25, 24, 25, 26], best=25) == 5
     assert measure.settle_steps([25, 26, 24, 25], best=25) == 0

@@ -67,3 +67,29 @@ def test_early_release_is_a_ready_rise_below_the_upper_threshold_window():
     # storage is at 1.21 V at 2.5 us in this record
     assert found["early_release"] == 1
     assert startup.figures(*waveforms())["early_release"] == 0
+
+
+def write_record(folder, times, storage):
+    columns = [storage, np.zeros_like(storage)] + [np.zeros_like(storage)] * 6
+    table = np.column_stack([value for column in columns for value in (times, column)])
+    np.savetxt(folder / "startup.txt", table)
+
+
+def test_a_run_stopped_at_its_check_reads_as_stalled(tmp_path):
+    times = np.linspace(0, 1.5e-6, 200)
+    write_record(tmp_path, times, np.full(times.size, 0.01))
+    found = startup.read(tmp_path, startup.ZERO_CHECK)
+    assert found["stalled"] == 1 and found["released"] == 0
+    assert found["run_us"] == pytest.approx(1.5)
+    # a run that passed its check and went on is not stalled, whatever it reached
+    times = np.linspace(0, 5e-6, 600)
+    write_record(tmp_path, times, np.minimum(0.9, times / 1e-6 * 0.2))
+    assert startup.read(tmp_path, startup.ZERO_CHECK)["stalled"] == 0
+
+
+def test_each_run_is_looked_at_once_and_the_preset_runs_stop_below_the_early_limit():
+    text = startup.transient(3.5e-6, startup.PRESET_CHECK, startup.PRESET_STOP_V)
+    assert "stop when time > 1e-06" in text and "if checked_v > 0.65" in text
+    assert "stop when v(vstore) > 1.3" in text
+    assert startup.PRESET_STOP_V < startup.EARLY_BELOW
+    assert "v(vstore) >" not in startup.transient(5e-6, startup.ZERO_CHECK)

@@ -58,3 +58,11 @@ from the operating system (`whole_cpu_minutes`) was 43.7 minutes. The start-up b
 and 54 to 57 minutes on 0629c62) and the analysis times of the trials in this note. Samples of the start-up processes'
 CPU time in the CI run on 9684e93 put the runs from zero near 36 minutes and those from 0.6 V near 27. The bench's
 label is not mended yet and stands in the pending list.
+
+**`.option bypass=1`, tried and not kept.** The search bench at tt was run twice side by side on commit 087c251, once
+as it is and once with `bypass=1` beside `klu` in every whole-circuit deck (`signoff sim signoff/jalrectune.toml search
+--corner tt`, two to five other runs on the machine). The twelve steps took 50.9 minutes of CPU without bypass and 47.2
+with it, 7% less, and both settled in 6 steps along the same codes. But every step's rise moved, by 15 to 62 uV
+(6.417 against 6.366 mV at step 1, 5.971 against 5.909 mV at step 3), and storage at the end by 0.5 mV. That is a
+quarter of the detector's 0.25 mV error budget for a saving of a few minutes, against the 20 uV that a faster setting
+must hold to be used, so the runs keep bypass off.
