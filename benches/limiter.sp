@@ -1,6 +1,16 @@
 * limiter onset and clamp voltages, quiescent and standby current
 .include ../circuits/limiter.sp
 
+* power-on sense device of the monitor, drain pulled up by its twin on vref as there
+.subckt poweron_sense half vref vdd vss
+xpsense pdet half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpref pmir vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd1 pmd pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmd2 pmir pmir pmd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo1 pmo pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends poweron_sense
+
 * storage is forced through vforce; the divider current is metered apart in vsense
 vforce vs 0 dc 1.7
 vpin vs vstore dc 0
@@ -12,10 +22,10 @@ vref_src vref_in 0 dc 0.4625
 rref vref_in vref 10k
 ibias_src ibias 0 dc -5n
 
-* next stages: search logic input on clamp, power-on detector gate on half
+* next stages: search logic input on clamp, power-on sense device on half
 xlp clamp_b clamp vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlh 0 half 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh half vref vs 0 poweron_sense
 
 * idle copies at 1.2 V and at the corner's storage voltage
 vidle1 vi1 0 dc 1.2

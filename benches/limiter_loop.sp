@@ -1,6 +1,16 @@
 * limiter loop gain, broken at sense by voltage injection
 .include ../circuits/limiter.sp
 
+* power-on sense device of the monitor, drain pulled up by its twin on vref as there
+.subckt poweron_sense half vref vdd vss
+xpsense pdet half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpref pmir vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd1 pmd pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmd2 pmir pmir pmd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo1 pmo pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends poweron_sense
+
 * Storage is fed by a Thevenin stand-in for the rectifier (2.6 V behind a
 * resistance chosen for each shunt current) and the 1 Mohm user load. The
 * rectifier is what feeds storage, so this source and not an ideal current is
@@ -22,7 +32,7 @@ ibias_src ibias 0 dc -5n
 * next stages
 xlp clamp_b clamp vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlh 0 half 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh half vref vstore 0 poweron_sense
 
 * The operating point starts from a high flag. A flag resting mid-level, with
 * the next stage's crowbar current taking the feed, is a second solution that

@@ -1,6 +1,16 @@
 * limiter transients: charge from zero, RF removed while clamping, feed stepped near onset
 .include ../circuits/limiter.sp
 
+* power-on sense device of the monitor, drain pulled up by its twin on vref as there
+.subckt poweron_sense half vref vdd vss
+xpsense pdet half vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpref pmir vref vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpmd1 pmd pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmd2 pmir pmir pmd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo1 pmo pmir vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends poweron_sense
+
 * The rectifier at -10 dBm is stood in for by 2.6 V behind 50 kohm, which is
 * close to its output near 1.9 V, with the 1 Mohm user load on storage.
 
@@ -57,19 +67,19 @@ rref vref_in vref 10k
 * next stages on clamp and half
 xlp20 cb20 clamp20 vs20 vs20 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln20 cb20 clamp20 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlh20 0 half20 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh20 half20 vref vs20 0 poweron_sense
 xlp250 cb250 clamp250 vs250 vs250 sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln250 cb250 clamp250 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlh250 0 half250 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlh250 half250 vref vs250 0 poweron_sense
 xlpoff cboff clampoff vsoff vsoff sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnoff cboff clampoff 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlhoff 0 halfoff 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlhoff halfoff vref vsoff 0 poweron_sense
 xlpcol cbcol clampcol vscol vscol sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlncol cbcol clampcol 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlhcol 0 halfcol 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlhcol halfcol vref vscol 0 poweron_sense
 xlpstep cbstep clampstep vsstep vsstep sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xlnstep cbstep clampstep 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
-xlhstep 0 halfstep 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlhstep halfstep vref vsstep 0 poweron_sense
 
 .control
 set num_threads=1

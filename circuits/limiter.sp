@@ -70,6 +70,15 @@ xfs fn clamp fh vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1
 xfn clamp fn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel limits crossover current
 xfp clamp fn vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel limits crossover current
 
+* bottom plates to substrate
+* The kit's MIM model has no plate-to-substrate term, so each bottom plate
+* that is not on vss carries an estimated 3% of its MIM here.
+cb4 n3 vss 30f
+cb3 half vss 30f
+cb2 tap vss 30f
+cbf out vss 150f
+cblo lo vss 4f
+
 * wire loads
 cw1 n3 vss 2f
 cw2 half vss 2f
