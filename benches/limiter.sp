@@ -12,7 +12,9 @@ xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends poweron_sense
 
 * storage is forced through vforce; the divider current is metered apart in vsense
-vforce vs 0 dc 1.7
+* The ramp is for the onset check below. It rises from zero, settles the divider
+* at 1.70 V and then climbs at 25 mV/s from 1.78 V.
+vforce vs 0 dc 1.7 pwl(0 0 100u 1.7 0.3 1.7 0.5 1.78 6.1 1.92)
 vpin vs vstore dc 0
 vsense vs sense dc 0
 xdut vstore sense vref ibias clamp half 0 limiter
@@ -64,5 +66,21 @@ let standby_na = -i_idle1 * 1e9
 let standby_nw = standby_na * 1.2
 let idle_vdd_na = -i_idle2 * 1e9
 print standby_na standby_nw idle_vdd_na
+
+* onset on a slow ramp
+* The sweep above can reach its first point through ngspice's transient
+* fallback, so the onset is read again in a run that starts from zero with no
+* operating point at all. The OTA lags the ramp by about 35 ms, which puts the
+* ramp's onset about 0.9 mV high.
+let onset_ramp_v = -1
+tran 1m 6.1 uic
+let ipin_ramp = i(vpin)
+meas tran iq_ramp find ipin_ramp at=0.29
+let ishunt_ramp = ipin_ramp - iq_ramp
+meas tran v_onset_ramp find v(vs) when ishunt_ramp=100n rise=1 td=0.3
+let onset_ramp_v = v_onset_ramp
+let onset_ramp_diff_mv = (onset_ramp_v - onset_v) * 1000
+let onset_ramp_error_mv = abs(onset_ramp_diff_mv)
+print onset_ramp_v onset_ramp_diff_mv onset_ramp_error_mv
 .endc
 .end

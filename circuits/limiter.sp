@@ -9,10 +9,13 @@ xd2 tap tap half half sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.
 xd1 vss vss tap tap sky130_fd_pr__pfet_01v8 w=60 l=0.5 ad=17.4 as=17.4 pd=120.58 ps=120.58 $ same as xd4
 
 * speed-up capacitors
-xs4 sense n3 sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, well above the node parasitics
+* Below n3 the chain tapers, because the bottom plates on half and tap and the
+* monitor's sense device on half take charge out of it. That keeps tap near
+* 0.26 and half near 0.51 of storage in a fast charge.
+xs4 n3 sense sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF, bottom plate on sense so n3 carries none
 xs3 n3 half sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF
-xs2 half tap sky130_fd_pr__cap_mim_m3_1 w=22.3 l=22.3 $ 1 pF
-xs1 tap vss sky130_fd_pr__cap_mim_m3_1 w=24.6 l=24.6 $ 1.21 pF against the pair's gate load from sense, 0.26 to 0.27 of storage in a fast charge
+xs2 half tap sky130_fd_pr__cap_mim_m3_1 w=21.06 l=21.06 $ 0.9 pF
+xs1 tap vss sky130_fd_pr__cap_mim_m3_1 w=23.51 l=23.51 $ 1.12 pF, also offsets the pair's gate load from sense
 
 * bias mirror
 xb0 ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 nA diode, long for matching with xb1
@@ -31,7 +34,7 @@ xm4 out mir vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 
 
 * Gate follows sense through xcf above about 100 Hz, so the loop sees a flat
 * gain of 0.95 there and the OTA only integrates the slow error.
-xcf sense out sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 20 times the gate and drain load on out
+xcf out sense sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 20 times the gate and drain load on out, bottom plate on sense
 
 * shunt
 xsh vstore out foot vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA at 0.72 V gate at ss_cold, 90 pA off at ff_hot
@@ -73,10 +76,10 @@ xfp clamp fn vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd
 * bottom plates to substrate
 * The kit's MIM model has no plate-to-substrate term, so each bottom plate
 * that is not on vss carries an estimated 3% of its MIM here.
-cb4 n3 vss 30f
+cb4 sense vss 30f
 cb3 half vss 30f
-cb2 tap vss 30f
-cbf out vss 150f
+cb2 tap vss 27f
+cbf sense vss 150f
 cblo lo vss 4f
 
 * wire loads
