@@ -42,6 +42,21 @@ cidle2 clamp2 0 2f
 .control
 set num_threads=1
 
+* onset on a slow ramp
+* The sweep below can reach its first point only through ngspice's transient
+* fallback, so the onset is read again in a run from zero with no operating
+* point. The ramp runs first. Run after a sweep that needed the fallback, it saw
+* the divider drift for seconds in three samples at ss_cold, which it does not
+* do on its own. The OTA lags the ramp by about 35 ms, so the ramp's onset
+* reads about 0.9 mV high.
+let onset_ramp_v = -1
+tran 1m 6.1 uic
+let ipin_ramp = i(vpin)
+meas tran iq_ramp find ipin_ramp at=0.29
+let ishunt_ramp = ipin_ramp - iq_ramp
+meas tran v_onset_ramp find v(vs) when ishunt_ramp=100n rise=1 td=0.3
+let onset_ramp_v = v_onset_ramp
+
 * Shunt current is taken as the vstore pin current less its value at 1.70 V,
 * where the shunt is off and only the mirrored bias currents flow. The
 * divider runs from sense, so its current never enters the figure.
@@ -67,18 +82,6 @@ let standby_nw = standby_na * 1.2
 let idle_vdd_na = -i_idle2 * 1e9
 print standby_na standby_nw idle_vdd_na
 
-* onset on a slow ramp
-* The sweep above can reach its first point through ngspice's transient
-* fallback, so the onset is read again in a run that starts from zero with no
-* operating point at all. The OTA lags the ramp by about 35 ms, which puts the
-* ramp's onset about 0.9 mV high.
-let onset_ramp_v = -1
-tran 1m 6.1 uic
-let ipin_ramp = i(vpin)
-meas tran iq_ramp find ipin_ramp at=0.29
-let ishunt_ramp = ipin_ramp - iq_ramp
-meas tran v_onset_ramp find v(vs) when ishunt_ramp=100n rise=1 td=0.3
-let onset_ramp_v = v_onset_ramp
 let onset_ramp_diff_mv = (onset_ramp_v - onset_v) * 1000
 let onset_ramp_error_mv = abs(onset_ramp_diff_mv)
 print onset_ramp_v onset_ramp_diff_mv onset_ramp_error_mv
