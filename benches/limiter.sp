@@ -55,7 +55,7 @@ let ipin_ramp = i(vpin)
 meas tran iq_ramp find ipin_ramp at=0.29
 let ishunt_ramp = ipin_ramp - iq_ramp
 meas tran v_onset_ramp find v(vs) when ishunt_ramp=100n rise=1 td=0.3
-let onset_ramp_v = v_onset_ramp
+let const.onset_ramp_v = v_onset_ramp
 
 * Shunt current is taken as the vstore pin current less its value at 1.70 V,
 * where the shunt is off and only the mirrored bias currents flow. The
@@ -72,6 +72,9 @@ let onset_v = v_onset
 let clamp_v = v_clamp
 let iq_na = iq * 1e9
 print onset_v clamp_v iq_na
+let onset_ramp_diff_mv = (onset_ramp_v - onset_v) * 1000
+let onset_ramp_error_mv = abs(onset_ramp_diff_mv)
+print onset_ramp_v onset_ramp_diff_mv onset_ramp_error_mv
 
 * idle current from a transient, since the operating point can hide a stuck node
 tran 10n 20u
@@ -81,9 +84,5 @@ let standby_na = -i_idle1 * 1e9
 let standby_nw = standby_na * 1.2
 let idle_vdd_na = -i_idle2 * 1e9
 print standby_na standby_nw idle_vdd_na
-
-let onset_ramp_diff_mv = (onset_ramp_v - onset_v) * 1000
-let onset_ramp_error_mv = abs(onset_ramp_diff_mv)
-print onset_ramp_v onset_ramp_diff_mv onset_ramp_error_mv
 .endc
 .end
