@@ -12,9 +12,9 @@ xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends poweron_sense
 
 * storage is forced through vforce; the divider current is metered apart in vsense
-* The ramp is for the onset check below. It rises from zero, settles the divider
-* at 1.70 V and then climbs at 25 mV/s from 1.78 V.
-vforce vs 0 dc 1.7 pwl(0 0 100u 1.7 0.3 1.7 0.5 1.78 6.1 1.92)
+* The ramp is for the check against the sweep. It rises from zero, settles the
+* divider at 1.70 V and then climbs at 25 mV/s from 1.78 V.
+vforce vs 0 dc 1.7 pwl(0 0 100u 1.7 0.3 1.7 0.5 1.78 8.5 1.98)
 vpin vs vstore dc 0
 vsense vs sense dc 0
 xdut vstore sense vref ibias clamp half 0 limiter
@@ -39,23 +39,31 @@ ibias2_src ibias2 0 dc -5n
 cidle1 clamp1 0 2f
 cidle2 clamp2 0 2f
 
+* The sweep starts from the state that a slow climb leaves at 1.70 V. Without
+* this, three of 30 samples at ss_cold reached it only through ngspice's
+* transient fallback, and their clamp read 1.952 to 1.956 V against 1.874 V on
+* the ramp.
+.nodeset v(xdut.n3)=1.275 v(half)=0.85 v(xdut.tap)=0.425 v(xdut.out)=0 v(xdut.lvl)=0
+.nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0
+
 .control
 set num_threads=1
 
-* onset on a slow ramp
-* The sweep below can reach its first point only through ngspice's transient
-* fallback, so the onset is read again in a run from zero with no operating
-* point. The ramp runs first. Run after a sweep that needed the fallback, it saw
-* the divider drift for seconds in three samples at ss_cold, which it does not
-* do on its own. The OTA lags the ramp by about 35 ms, so the ramp's onset
-* reads about 0.9 mV high.
+* onset and clamp on a slow ramp
+* Both are read again in a run from zero with no operating point, as a check
+* on the sweep. The ramp runs first, so that nothing from the sweep carries
+* into it. The OTA lags the ramp by about 35 ms, so the ramp reads about 1 mV
+* high.
 let onset_ramp_v = -1
-tran 1m 6.1 uic
+let clamp_ramp_v = -1
+tran 1m 8.5 uic
 let ipin_ramp = i(vpin)
 meas tran iq_ramp find ipin_ramp at=0.29
 let ishunt_ramp = ipin_ramp - iq_ramp
 meas tran v_onset_ramp find v(vs) when ishunt_ramp=100n rise=1 td=0.3
+meas tran v_clamp_ramp find v(vs) when ishunt_ramp=100u rise=1 td=0.3
 let const.onset_ramp_v = v_onset_ramp
+let const.clamp_ramp_v = v_clamp_ramp
 
 * Shunt current is taken as the vstore pin current less its value at 1.70 V,
 * where the shunt is off and only the mirrored bias currents flow. The
@@ -73,8 +81,9 @@ let clamp_v = v_clamp
 let iq_na = iq * 1e9
 print onset_v clamp_v iq_na
 let onset_ramp_diff_mv = (onset_ramp_v - onset_v) * 1000
-let onset_ramp_error_mv = abs(onset_ramp_diff_mv)
-print onset_ramp_v onset_ramp_diff_mv onset_ramp_error_mv
+let clamp_ramp_diff_mv = (clamp_ramp_v - clamp_v) * 1000
+let ramp_error_mv = max(abs(onset_ramp_diff_mv), abs(clamp_ramp_diff_mv))
+print onset_ramp_v clamp_ramp_v onset_ramp_diff_mv clamp_ramp_diff_mv ramp_error_mv
 
 * idle current from a transient, since the operating point can hide a stuck node
 tran 10n 20u
