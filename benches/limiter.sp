@@ -39,12 +39,14 @@ ibias2_src ibias2 0 dc -5n
 cidle1 clamp1 0 2f
 cidle2 clamp2 0 2f
 
-* The sweep starts from the state that a slow climb leaves at 1.70 V. Without
-* this, three of 30 samples at ss_cold reached it only through ngspice's
-* transient fallback, and their clamp read 1.952 to 1.956 V against 1.874 V on
-* the ramp.
+* The sweep starts from the state that a slow climb leaves, and the idle copies
+* from theirs. Without this, three of 30 samples at ss_cold reached the first
+* point only through ngspice's transient fallback, and their clamp read 1.952
+* to 1.956 V against 1.874 V on the ramp.
 .nodeset v(xdut.n3)=1.275 v(half)=0.85 v(xdut.tap)=0.425 v(xdut.out)=0 v(xdut.lvl)=0
 .nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0
+.nodeset v(xidle1.n3)=0.9 v(half1)=0.6 v(xidle1.tap)=0.3 v(xidle1.out)=0 v(clamp1)=0
+.nodeset v(xidle1.fn)=1.2 v(xidle1.lo)=0 v(xidle2.out)=0 v(clamp2)=0 v(xidle2.lo)=0
 
 .control
 set num_threads=1
@@ -70,6 +72,10 @@ let const.clamp_ramp_v = v_clamp_ramp
 * divider runs from sense, so its current never enters the figure.
 let onset_v = -1
 let clamp_v = -1
+
+* Newton from the ramp's last point at 1.98 V fails at 1.70 V in some samples,
+* so the sweep starts afresh.
+reset
 dc vforce 1.70 2.00 0.5m
 let ipin = i(vpin)
 let iq = ipin[0]
