@@ -40,13 +40,15 @@ cidle1 clamp1 0 2f
 cidle2 clamp2 0 2f
 
 * The sweep starts from the state that a slow climb leaves, and the idle copies
-* from theirs. Without this, three of 30 samples at ss_cold reached the first
-* point only through ngspice's transient fallback, and their clamp read 1.952
-* to 1.956 V against 1.874 V on the ramp.
+* from theirs. Without this, some samples at ss_cold reached the first point
+* only through ngspice's transient fallback, which left the boost's sensor node
+* nd some 0.5 V below storage. The boost then held the footer off, and the
+* clamp read 1.952 to 1.956 V against 1.868 to 1.874 V on the ramp.
 .nodeset v(xdut.n3)=1.275 v(half)=0.85 v(xdut.tap)=0.425 v(xdut.out)=0 v(xdut.lvl)=0
-.nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0
+.nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0 v(xdut.nd)=1.7
 .nodeset v(xidle1.n3)=0.9 v(half1)=0.6 v(xidle1.tap)=0.3 v(xidle1.out)=0 v(clamp1)=0
-.nodeset v(xidle1.fn)=1.2 v(xidle1.lo)=0 v(xidle2.out)=0 v(clamp2)=0 v(xidle2.lo)=0
+.nodeset v(xidle1.fn)=1.2 v(xidle1.lo)=0 v(xidle1.nd)=1.2
+.nodeset v(xidle2.out)=0 v(clamp2)=0 v(xidle2.lo)=0
 
 .control
 set num_threads=1
