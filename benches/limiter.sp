@@ -27,6 +27,7 @@ ibias_src ibias 0 dc -5n
 * next stages: search logic input on clamp, power-on sense device on half
 xlp clamp_b clamp vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln clamp_b clamp 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
+* The sense copy's mirror is fed ahead of vpin, so its current stays out of the shunt figure.
 xlh half vref vs 0 poweron_sense
 
 * idle copies at 1.2 V and at the corner's storage voltage
@@ -40,10 +41,10 @@ cidle1 clamp1 0 2f
 cidle2 clamp2 0 2f
 
 * The sweep starts from the state that a slow climb leaves, and the idle copies
-* from theirs. Without this, some samples at ss_cold reached the first point
-* only through ngspice's transient fallback, which left the boost's sensor node
-* nd some 0.5 V below storage. The boost then held the footer off, and the
-* clamp read 1.952 to 1.956 V against 1.868 to 1.874 V on the ramp.
+* from theirs. A few samples at ss_cold still reach the first point only through
+* ngspice's transient fallback. The state it finds can leave the boost's sensor
+* node nd low and the footer off, which moves the clamp by up to 85 mV, and the
+* ramp check below is there to catch that.
 .nodeset v(xdut.n3)=1.275 v(half)=0.85 v(xdut.tap)=0.425 v(xdut.out)=0 v(xdut.lvl)=0
 .nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0 v(xdut.nd)=1.7
 .nodeset v(xidle1.n3)=0.9 v(half1)=0.6 v(xidle1.tap)=0.3 v(xidle1.out)=0 v(clamp1)=0

@@ -6,7 +6,7 @@ The divider, bias mirror, loop and flag of the second cut remain. What is new ke
 
 A footer nfet `xft` (10/0.15) now sits between the shunt's source (`foot`) and `vss`. Its gate `lvl` comes from a level detector built on the OTA's own pair. `xm5` is a third pfet on `cs` with its gate on `vref`, the same size as `xm2`, and `xm6` copies 0.62 of the current in `xm3`. The two meet at `lvl`, which rises once the tap side carries less than 1/0.62 of the `vref` side's current. In weak inversion that happens when `tap` is within n·UT·ln(1/0.62), about 17 mV, of `vref`, which is 1.78 V of storage at tt. Because the detector shares the pair, its trip point carries the pair's offset along with the onset, and it needs no bias of its own. `xm5` takes a third of the tail, so `xt` is now 3/8 (0.85 nA), which leaves the pair the 0.57 nA of the second cut. The flag replica `xrep` sits on `foot` as well, so `clamp` cannot rise while the footer is off.
 
-The pair's wells moved from `cs` to `sense`. With the wells on `cs`, `cs` jumped by about 0.7 V as the tail woke near 1.1 V of storage, and that step coupled into `tap` through the gate and well of `xm1`. In a fast charge `tap` then read 0.29 to 0.31 of storage instead of 0.25 for milliseconds, so the OTA saw onset at about 1.6 V and lifted the gate long before storage got there. This was most of the shunt current below onset in the second cut. With the wells on `sense`, the gate load of `xm1` is a capacitance from `sense` to `tap`, and `xs1` grew to 1.21 pF against it. In the 250 pF charge at tt `tap` now reads 0.262 to 0.271 of storage.
+The pair's wells moved from `cs` to `sense`. With the wells on `cs`, `cs` jumped by about 0.7 V as the tail woke near 1.1 V of storage, and that step coupled into `tap` through the gate and well of `xm1`. In a fast charge `tap` then read 0.29 to 0.31 of storage instead of 0.25 for milliseconds, so the OTA saw onset at about 1.6 V and lifted the gate long before storage got there. This was most of the shunt current below onset in the second cut. With the wells on `sense`, the gate load of `xm1` is a capacitance from `sense` to `tap`, and `xs1` grew to 1.21 pF against it. In the 250 pF charge at tt `tap` then read 0.262 to 0.271 of storage. The chain was later resized for the MIMs' bottom plates and the monitor's sense device on `half` (`xs2` 0.9 pF, `xs1` 1.12 pF), as the note on the limiter under the macro's loads describes.
 
 Two changes keep the fast charges below 1.95 V now that the shunt waits for the footer. `xld` is 2/0.5 instead of 0.42/2, so in the 20 pF charge the hold lets go of the gate at 1.15 V (ff_hot) to 1.37 V (ss_cold) of storage instead of 1.38 to 1.61 V. `xdm` is halved (a 6 times copy of the sensor), so the boost pulls the gate down less below onset. Both leave the gate lifted by `xcf` when the footer opens, and the shunt then comes on at once. The hold is still needed. Without it the gate rose to 1.1 to 1.4 V by 1.6 V of storage, and the shunt took 2 to 15 uA when the footer opened.
 
@@ -22,24 +22,26 @@ Two changes keep the fast charges below 1.95 V now that the shunt waits for the 
 
 ## Results (schematic)
 
+The figures below are those of the present circuit, with the bottom-plate estimates, the resized chain and the monitor's sense device on `half` in every testbench.
+
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| shunt_below_onset_na | 12.9 | 4.8 | 13.9 | 50 nA |
-| shunt at 1.6 V, 1.75 V (20 pF) | 8.0, 12.9 nA | 0.5, 4.8 nA | 13.9, 11.2 nA | |
-| shunt at 1.6 V, 1.75 V (250 pF) | 1.6, 1.3 nA | 1.2, 1.5 nA | 1.2, 0.5 nA | |
-| peak_v_20p | 1.866 V | 1.934 V | 1.857 V | 1.95 V |
-| peak_v_250p | 1.873 V | 1.896 V | 1.859 V | 1.95 V |
-| peak_v_step | 2.181 V | 2.156 V | 2.265 V | 1.95 V (open) |
-| droop_v (fall_mv) after RF off | 1.376 V (500) | 1.406 V (466) | 1.336 V (559) | reported |
-| recover_v, 120 us after RF returns | 1.844 V | 1.845 V | 1.853 V | reported |
-| phase_margin_deg, worst of 12 | 51.7 | 47.3 | 60.4 | 45 |
-| worst case | 100 nA, 450 nF | 100 nA, 450 nF | 100 nA, 450 nF | |
+| shunt_below_onset_na | 13.6 | 6.3 | 14.3 | 50 nA |
+| shunt at 1.6 V, 1.75 V (20 pF) | 9.9, 13.6 nA | 0.8, 6.3 nA | 14.3, 11.0 nA | |
+| shunt at 1.6 V, 1.75 V (250 pF) | 1.6, 1.3 nA | 1.3, 1.5 nA | 1.2, 0.9 nA | |
+| peak_v_20p | 1.879 V | 1.924 V | 1.848 V | 1.95 V |
+| peak_v_250p | 1.888 V | 1.902 V | 1.840 V | 1.95 V |
+| peak_v_step | 2.185 V | 2.157 V | 2.293 V | 1.95 V (open) |
+| droop_v (fall_mv) after RF off | 1.346 V (531) | 1.396 V (476) | 1.203 V (692) | reported |
+| recover_v, 120 us after RF returns | 1.844 V | 1.839 V | 1.853 V | reported |
+| phase_margin_deg, worst of 12 | 52.6 | 47.3 | 61.6 | 45 |
+| worst case | 100 nA, 450 nF | 100 nA, 450 nF | 10 uA, 450 nF | |
 | onset_v, 3 sigma of 30 samples | 1.8342 to 1.8687 V | 1.8328 to 1.8673 V | 1.8452 to 1.8801 V | 1.80 to 1.90 V |
-| clamp_v, mean + 3 sigma of 30 samples | 1.8952 V | 1.8988 V | 1.9137 V | 1.95 V |
-| idle current at 1.2 V, 30 samples | 5.0 to 6.5 nA | 4.9 to 6.5 nA | 5.3 to 6.6 nA | 20 nA at ff_hot |
+| clamp_v, mean + 3 sigma of 30 samples | 1.8952 V | 1.8938 V | 1.9137 V | 1.95 V |
+| idle current at 1.2 V, 30 samples | 5.1 to 6.1 nA | 5.0 to 6.1 nA | 5.4 to 6.3 nA | 20 nA at ff_hot |
 | standby power of the macro at 1.2 V (limiter share) | 24.1 nW (6.7 nW) | | | 100 nW (35 nW) at tt |
 
-The transient figures come from `signoff sim signoff/jalrectune.toml limiter_transient --corner CORNER`, the margins from `signoff sim signoff/jalrectune.toml limiter_loop --corner CORNER`, the onset, clamp and idle rows from `signoff sim signoff/jalrectune.toml limiter --corner CORNER --samples 30`, and the standby row from `signoff sim signoff/jalrectune.toml standby --corner tt`, all on commit 3b93f7b. The shunt currents are the drain current of `xsh` as storage first passes each level. The second cut gave 5708 nA at tt, 660 nA at ss_cold and 15183 nA at ff_hot for the same figure (`limiter_transient` on commit 2826f1c), with up to 15 uA at 1.75 V.
+The transient figures come from `signoff sim signoff/jalrectune.toml limiter_transient --corner CORNER -j 2`, the margins from `signoff sim signoff/jalrectune.toml limiter_loop --corner CORNER -j 2` and the standby row from `signoff sim signoff/jalrectune.toml standby --corner tt -j 2`, all on 1b80d3b. The onset, clamp and idle rows come from `signoff sim signoff/jalrectune.toml limiter --corner CORNER -j 2` (30 samples) on cd70b9c, whose circuit is that of 1b80d3b. The shunt currents are the drain current of `xsh` as storage first passes each level. On commit 3b93f7b, with the lighter loads of the testbenches then, the peaks were 1.866, 1.934 and 1.857 V (20 pF) and 1.873, 1.896 and 1.859 V (250 pF), and the worst shunt current below onset 12.9, 4.8 and 13.9 nA. The second cut gave 5708 nA at tt, 660 nA at ss_cold and 15183 nA at ff_hot for that figure (`limiter_transient` on commit 2826f1c), with up to 15 uA at 1.75 V.
 
 In the loop testbench the 10 uA cases first reached the mid-level flag state described in the note on the second cut, even with the `.nodeset` on `clamp`, and printed margins of 193 to 250 degrees. The testbench now also sets the flag's input `fn` low and the gate at 0.6 V for the operating point, and the 10 uA cases give 61.6 to 98.0 degrees.
 
@@ -68,6 +70,6 @@ If the run starts with only storage, the divider and the gate given and `cs` at 
 
 ## Open
 
-**Feed step.** The feed step from just below onset to 100 uA within 20 us still peaks at 2.18 V (tt), 2.16 V (ss_cold) and 2.26 V (ff_hot). The gate starts at 0.33 V (tt), where the shunt carries about 30 nA, and must reach about 0.7 V. Within 20 us only `xcf` moves it, with a gain of about 0.95 from storage, so storage rises by about as much as the gate. At 120 us the gate is at 0.66 V at tt and the shunt carries 55 uA, which is all that the feed delivers at 2.18 V. Meeting 1.95 V needs the OTA's integrator to move the gate about 0.3 V within 20 us, some 150 times faster than its 0.1 mV/us, while the small-signal loop stays as it is.
+**Feed step.** The feed step from just below onset to 100 uA within 20 us still peaks at 2.185 V (tt), 2.157 V (ss_cold) and 2.293 V (ff_hot) with the present circuit (2.181, 2.156 and 2.265 V on 3b93f7b). The gate starts at 0.33 V (tt), where the shunt carries about 30 nA, and must reach about 0.7 V. Within 20 us only `xcf` moves it, with a gain of about 0.95 from storage, so storage rises by about as much as the gate. At 120 us the gate is at 0.66 V at tt and the shunt carries 55 uA, which is all that the feed delivers at 2.18 V. Meeting 1.95 V needs the OTA's integrator to move the gate about 0.3 V within 20 us, some 150 times faster than its 0.1 mV/us, while the small-signal loop stays as it is.
 
 Two attempts were run at every corner on copies of the full transient testbench with the command's ngspice settings, outside the command. Doubling `xdm` left peak_v_step unchanged (2.181, 2.156 and 2.265 V) and raised the worst shunt current below onset at ff_hot to 882 nA, because storage climbs by only tens of millivolts per microsecond after the first microsecond of the step, where the boost gives little. A second detector on the pair (`xm7` 140/0.35 on `vref`, `xm8` 1.4 times `xm3`) was to switch a 1 uA tail boost on once `tap` is 12 mV above `vref`, above the error that the clamp row leaves. Its output node reached only 0.27 V in the step, because the vref side of a 0.85 nA tail charges it at well under 1 nA, so the boost never came on and the peaks were 2.186, 2.160 and 2.298 V. The 20 pF peak also rose to 1.955 V at ss_cold. Both were dropped. A boost detector needs a bias of its own that is off in standby, for example one enabled by `lvl`.
