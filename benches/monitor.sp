@@ -6,8 +6,7 @@
 * to flip on numerical ringing when the StrongARM fires.
 .option method=gear
 
-* trial storage before and after the step at 0.85 us, in the high phase of
-* the clock, while the monitor ties its divider to storage
+* trial storage before and after the step at 0.85 us
 .param vinit = 0.8
 .param vtest = 1.2
 .param opt = 0
@@ -33,6 +32,19 @@ xdut vstore vref opt_hi clk half ready 0 monitor
 xlim vstore vstore vref ibias clamp half 0 limiter
 cclamp clamp 0 2f
 
+* Falling trials start with the state set and the decision counter at 0001, so
+* the next decision is taken at the rising edge at 1.25 us, after the step. The
+* upper three counter stages hold their state in the master while count0 is
+* high, so their masters are preset too. The phase register and the StrongARM's
+* evaluation latch start clear in every trial.
+.param preset = 0
+.ic v(xdut.q)={preset * vinit} v(xdut.qb)={(1 - preset) * vinit}
++ v(xdut.count0)={preset * vinit} v(xdut.xdiv0.qb)={(1 - preset) * vinit}
++ v(xdut.count1)=0 v(xdut.xdiv1.qb)={vinit} v(xdut.xdiv1.m2)={vinit}
++ v(xdut.count2)=0 v(xdut.xdiv2.qb)={vinit} v(xdut.xdiv2.m2)={vinit}
++ v(xdut.count3)=0 v(xdut.xdiv3.qb)={vinit} v(xdut.xdiv3.m2)={vinit}
++ v(xdut.ck)=0 v(xdut.xphase.qb)={vinit} v(xdut.fire)=0 v(xdut.fireb)={vinit}
+
 * next stage on ready
 xlp ready_b ready vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xln ready_b ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1.88 ps=1.88
@@ -56,13 +68,17 @@ let starts[1] = 1.48
 let starts[2] = 0.8
 let starts[3] = 1.78
 let errors = vector(4)
+let presets = vector(4) * 0
+let presets[1] = 1
+let presets[3] = 1
 
-* Rising trials start below the power-on trip, so the state starts reset. Falling
-* trials start 80 mV above the upper threshold, where the first decision sets it.
-* The monitor samples on the falling edges at 1.0 and 1.5 us and decides
-* after each. Ready high at 1.85 us means the threshold lies below the
-* trial, whichever way storage came. Eight trials over 128 mV leave 0.5 mV. A
-* threshold outside the window, or a trial that did not finish, gives 999.
+* Rising trials start below the power-on trip, so the state starts reset, and
+* the first decision after the step is taken at the rising edge at 1.25 us.
+* Falling trials start 80 mV above the upper threshold with the state preset,
+* and decide at 1.25 us too. No other decision is completed before 2.2 us.
+* Ready high at 2.2 us means the threshold lies below the trial, whichever way
+* storage came. Eight trials over 128 mV leave 0.5 mV. A threshold outside the
+* window, or a trial that did not finish, gives 999.
 let k = 0
 repeat 4
   let setting = settings[k]
@@ -73,13 +89,15 @@ repeat 4
   let option = options[k]
   alterparam vinit = $&start
   alterparam opt = $&option
+  let forced = presets[k]
+  alterparam preset = $&forced
   repeat 8
     let trial = (lo + hi) / 2
     alterparam vtest = $&trial
     reset
-    tran 10n 1.85u
+    tran 10n 2.2u
     let last = length(time) - 1
-    if time[last] lt 1.84e-6
+    if time[last] lt 2.19e-6
       let failed = 1
     end
     if v(ready)[last] gt trial / 2

@@ -51,25 +51,105 @@ cw1 p1 vss 0.5f
 cw2 p2 vss 0.5f
 .ends monitor_nor3
 
+.subckt monitor_toggle c rn q vdd vss
+* static toggle stage, rising edge of c, cleared while rn is low
+xci c cb vdd vss monitor_inv
+xtmn qb cb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xtmp qb c m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xm m1 rn m2 vdd vss monitor_nand2
+xfmp1 fm1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmp2 m1 cb fm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmn2 m1 c fm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmn1 fm2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xtsn m2 c qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xtsp m2 cb qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xq qb q vdd vss monitor_inv
+xfsp1 qb c fs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfspq fs1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfspr fs1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds qb high while cleared
+xfsn1 qb cb fs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfsnq fs2 q fs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfsnr fs3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+cw1 cb vss 1f
+cw2 m1 vss 0.5f
+cw3 m2 vss 0.5f
+cw4 qb vss 1f
+cw5 fm1 vss 0.2f
+cw6 fm2 vss 0.2f
+cw7 fs1 vss 0.2f
+cw8 fs2 vss 0.2f
+cw9 fs3 vss 0.2f
+.ends monitor_toggle
+
+.subckt monitor_register c d rn q vdd vss
+* static register, rising edge of c, cleared while rn is low
+xci c cb vdd vss monitor_inv
+xtmn d cb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xtmp d c m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xm m1 rn m2 vdd vss monitor_nand2
+xfmp1 fm1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmp2 m1 cb fm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmn2 m1 c fm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfmn1 fm2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xtsn m2 c qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xtsp m2 cb qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
+xq qb q vdd vss monitor_inv
+xfsp1 qb c fs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfspq fs1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfspr fs1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds qb high while cleared
+xfsn1 qb cb fs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfsnq fs2 q fs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+xfsnr fs3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
+cw1 cb vss 1f
+cw2 m1 vss 0.5f
+cw3 m2 vss 0.5f
+cw4 qb vss 1f
+cw5 fm1 vss 0.2f
+cw6 fm2 vss 0.2f
+cw7 fs1 vss 0.2f
+cw8 fs2 vss 0.2f
+cw9 fs3 vss 0.2f
+.ends monitor_register
+
 * clock phases
-* The monitor runs on the inverted clock: ck is high while clk is low. Its
-* divider and delay capacitor are recharged from storage in the high phase of
-* clk, after the detector has taken the end of the rise and before it takes
-* the start of the next, so none of that charge falls inside a rise window.
-* It samples at the falling edge of clk and decides in the low phase.
-xck1 clk ck vstore vss monitor_inv
+* The monitor's phase ck is a register on the rising edge of clk, so it samples
+* the divider at a rising edge, decides in that high phase and holds its answer
+* through the low phase. The divider and the delay capacitor are recharged after
+* the next rising edge. Every edge and every recharge then falls in the high
+* phase of clk, outside the rise window, in the periods that decide and in those
+* that do not. The register takes go only at the edge, because a clear on go
+* would cut short the decision whose set or clear changes go.
+xnext gon ck next vstore vss monitor_nor2
+xphase clk next rstn ck vstore vss monitor_register
 xck2 ck ckb vstore vss monitor_inv
 
+* decision rate
+* With ready low the phase register alternates, so the monitor decides every other
+* period. With ready high it decides once in 16 periods, while the counter
+* passes 1111 and 1110, and before the power-on detector lets go it does not
+* decide at all. The counter is cleared while the state is reset.
+xdiv0 clk q count0 vstore vss monitor_toggle
+xdiv1 count0 q count1 vstore vss monitor_toggle
+xdiv2 count1 q count2 vstore vss monitor_toggle
+xdiv3 count2 q count3 vstore vss monitor_toggle
+xturn count1 count2 count3 turnn vstore vss monitor_nand3
+xhold q turnn hold vstore vss monitor_nand2
+xgon hold rstn gon vstore vss monitor_nand2
+xgo gon go vstore vss monitor_inv
+
 * The StrongARM fires on a copy of ck delayed by about 40 ns, so that the sampled
-* divider has settled to well under 0.1 mV before the decision.
+* divider has settled to well under 0.1 mV before the decision. The delay node is
+* pulled back to storage directly when ck falls, because through the resistor its
+* tail would run into the rise window at ss_cold.
 xrd1 ck rdrive vstore vss monitor_inv
-xrd rdrive rdelay vss sky130_fd_pr__res_high_po w=0.35 l=80 $ 75 kohm, with the MIM below a 45 ns RC
-xcd rdelay vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17 $ 0.6 pF
+xrd rdrive rdelay vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, with the MIM below a 45 ns RC
+xcd rdelay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, half the charge of a 0.6 pF delay
+xrdp rdelay ck vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the delay node within 5 ns
 xrd2 rdelay ckd vstore vss monitor_inv
 
-* Evaluation is held past the falling edge until the StrongARM has decided, and
-* the divider reset waits for the end of evaluation. At ss_cold near a threshold
-* the decision can take longer than the high phase of the 2 MHz clock.
+* Evaluation is held after ck falls until the StrongARM has decided, and the
+* divider reset waits for the end of evaluation. At ss_cold below about 1.15 V
+* of storage the decision can take longer than the high phase of the 2 MHz clock.
 xdone oa ob done vstore vss monitor_nand2
 xdoneb done doneb vstore vss monitor_inv
 xstop ckd doneb stop vstore vss monitor_nor2
@@ -330,5 +410,14 @@ cw42 phys vss 0.5f
 cw43 rdet vss 1f
 cw44 rst vss 1f
 cw45 rstn vss 2f
+cw46 go vss 1f
+cw47 count0 vss 1f
+cw48 count1 vss 1f
+cw49 count2 vss 1f
+cw50 count3 vss 1f
+cw51 turnn vss 0.5f
+cw52 hold vss 0.5f
+cw53 gon vss 0.5f
+cw54 next vss 0.5f
 
 .ends monitor

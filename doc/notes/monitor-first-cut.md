@@ -2,6 +2,8 @@
 
 ## Design
 
+The decision rate and the clock phases described here were changed later (see the note "Storage monitor: decision rate"). The divider, the StrongARM and the power-on detector are unchanged.
+
 The monitor compares a capacitive fraction of storage with `vref` (0.4625 V) once a clock period and keeps the answer in a hysteresis latch whose output is `ready`. The divider has 37 unit MIMs (5 by 5 um, about 53 fF) from `mid` to `vss` and four switched groups of 51, 16, 24 and 8 units from `mid` to their own bottom nodes. While `clk` is low every plate is tied to storage, so the 37 units hold the full storage voltage and the switched groups hold none. When `clk` rises the selected groups are grounded and `mid` settles at 37/(37 + N) of the storage voltage that was present at release. Groups that are not selected float with no charge and follow `mid`. The selection gives the four settings:
 
 | state | opt_hi = 0 | opt_hi = 1 |

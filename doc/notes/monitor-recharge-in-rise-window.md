@@ -26,3 +26,7 @@ four thresholds within -23.0 to +8.97 mV at 3 sigma of 30 mismatch samples (sche
 decision taken on a divider that was never reset can still reach the latch when the power-on detector lets go
 during the monitor's sample phase straight from an operating point. In a start-up from zero the divider is
 reset every period long before the power-on detector lets go.
+
+**Closed.** Both open points were closed by the change in the note "Storage monitor: decision rate". The monitor
+now decides once in 16 periods while `ready` is high, with its phase registered on the rising edge of `clk`, and
+it holds the divider tied to storage until the power-on detector lets go.
