@@ -32,18 +32,18 @@ xdut vstore vref opt_hi clk half ready 0 monitor
 xlim vstore vstore vref ibias clamp half 0 limiter
 cclamp clamp 0 2f
 
-* Falling trials start with the state set and the decision counter at 0001, so
-* the next decision is taken at the rising edge at 1.25 us, after the step. The
-* upper three counter stages hold their state in the master while count0 is
-* high, so their masters are preset too. The phase register and the StrongARM's
-* evaluation latch start clear in every trial.
+* Falling trials start with the state set and the decision counter at 111, so it
+* turns to 000 at the rising edge at 0.75 us and the next decision is taken at
+* 1.25 us, after the step. In rising trials the reset state holds the counter at
+* 000 and the power-on detector holds the phase toggle. Keepers hold the stored
+* nodes, so the operating point needs each one set.
 .param preset = 0
 .ic v(xdut.q)={preset * vinit} v(xdut.qb)={(1 - preset) * vinit}
-+ v(xdut.count0)={preset * vinit} v(xdut.xdiv0.qb)={(1 - preset) * vinit}
-+ v(xdut.count1)=0 v(xdut.xdiv1.qb)={vinit} v(xdut.xdiv1.m2)={vinit}
-+ v(xdut.count2)=0 v(xdut.xdiv2.qb)={vinit} v(xdut.xdiv2.m2)={vinit}
-+ v(xdut.count3)=0 v(xdut.xdiv3.qb)={vinit} v(xdut.xdiv3.m2)={vinit}
-+ v(xdut.ck)=0 v(xdut.xphase.qb)={vinit} v(xdut.fire)=0 v(xdut.fireb)={vinit}
++ v(xdut.phasen)={vinit} v(xdut.phase)=0 v(xdut.xphase.a)={vinit}
++ v(xdut.count0n)={(1 - preset) * vinit} v(xdut.count0)={preset * vinit} v(xdut.xcount0.a)={preset * vinit}
++ v(xdut.count1n)={(1 - preset) * vinit} v(xdut.count1)={preset * vinit} v(xdut.xcount1.a)=0
++ v(xdut.count2n)={(1 - preset) * vinit} v(xdut.count2)={preset * vinit} v(xdut.xcount2.a)=0
++ v(xdut.fire)=0 v(xdut.fireb)={vinit}
 
 * next stage on ready
 xlp ready_b ready vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -36,11 +36,12 @@ xln ready_b ready 0 0 sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.19 as=0.19 pd=1
 
 .control
 set num_threads=1
-save v(ready) i(vmeter) v(clk)
+save v(ready) i(vmeter) v(vstore_dut) v(xdut.mid)
 
 * The average is taken over 20 periods from each of the next 16 rising edges
 * after 4 us of settling, and the largest is kept, so a window holds the most
-* decisions that any 20 periods can.
+* decisions that any 20 periods can. A failed measure keeps its old value, so
+* each one starts from -1 and a leftover marks the run as failed.
 let holds = vector(2)
 let holds[0] = 1.45
 let holds[1] = 0.4
@@ -50,6 +51,8 @@ let draws = vector(2)
 let highs = vector(2)
 let spreads = vector(2)
 let peaks = vector(2)
+let drops = vector(2)
+let failed = 0
 
 let k = 0
 repeat 2
@@ -64,7 +67,11 @@ repeat 2
   repeat 16
     let t1 = 4.25e-6 + j * 500e-9
     let t2 = t1 + 10e-6
+    let window = -1
     meas tran window avg i(vmeter) from=$&t1 to=$&t2
+    if window = -1
+      let failed = 1
+    end
     if window gt worst
       let worst = window
     end
@@ -80,7 +87,11 @@ repeat 2
   repeat 36
     let t1 = 4.527e-6 + j * 500e-9
     let t2 = t1 + 223e-9
+    let inside = -1
     meas tran inside integ i(vmeter) from=$&t1 to=$&t2
+    if inside = -1
+      let failed = 1
+    end
     if inside gt most
       let most = inside
     end
@@ -91,7 +102,20 @@ repeat 2
   end
   let spreads[k] = (most - least) * 1e15
   let peaks[k] = most * 1e15
+
+* The divider stays tied to storage while it is idle, so mid never drops.
+  let below = v(vstore_dut) - v(xdut.mid)
+  let drop = -1
+  meas tran drop max below from=4.25u to=22.25u
+  if drop = -1
+    let failed = 1
+  end
+  let drops[k] = drop * 1000
+  let ready_end = -1
   meas tran ready_end find v(ready) at=22.2u
+  if ready_end = -1
+    let failed = 1
+  end
   let highs[k] = ready_end gt hold / 2
   let k = k + 1
 end
@@ -102,6 +126,13 @@ let ready_1v45 = highs[0]
 let ready_0v4 = highs[1]
 let window_max_fc = peaks[0]
 let window_spread_fc = spreads[0]
-print i_avg_ua i_avg_0v4_ua ready_1v45 ready_0v4 window_max_fc window_spread_fc
+let mid_drop_0v4_mv = drops[1]
+if failed
+  let i_avg_ua = 999
+  let i_avg_0v4_ua = 999
+  let window_spread_fc = 999
+  let mid_drop_0v4_mv = 999
+end
+print i_avg_ua i_avg_0v4_ua ready_1v45 ready_0v4 window_max_fc window_spread_fc mid_drop_0v4_mv
 .endc
 .end

@@ -3,21 +3,24 @@
 .subckt monitor vstore vref opt_hi clk half ready vss
 
 * gates
+* Every logic pfet is 0.18 um long. A 0.15 um pfet_01v8 leaks about 10 nA/um at
+* ff_hot, which set most of the draw there and made the charge in the rise window
+* follow the counter's state.
 .subckt monitor_inv a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, for leakage
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice the nfet for even edges
 .ends monitor_inv
 
 .subckt monitor_inv_x2 a y vdd vss
 xn y a vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ drives the StrongARM clock and the ready pin
-xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
+xp y a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ twice the nfet
 .ends monitor_inv_x2
 
 .subckt monitor_nand2 a b y vdd vss
 xna y a n1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
 xnb n1 b vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ two in series
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 cw1 n1 vss 0.5f
 .ends monitor_nand2
 
@@ -25,9 +28,9 @@ cw1 n1 vss 0.5f
 xna y a n1 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 xnb n1 b n2 vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
 xnc n2 c vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ three in series
-xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
-xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpa y a vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpb y b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
+xpc y c vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 cw1 n1 vss 0.5f
 cw2 n2 vss 0.5f
 .ends monitor_nand3
@@ -35,8 +38,8 @@ cw2 n2 vss 0.5f
 .subckt monitor_nor2 a b y vdd vss
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
-xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
-xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
+xpb y b p1 vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.18 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 $ two in series
 cw1 p1 vss 0.5f
 .ends monitor_nor2
 
@@ -44,98 +47,75 @@ cw1 p1 vss 0.5f
 xna y a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
 xnb y b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
 xnc y c vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
-xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
-xpb p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
-xpc y c p2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.15 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
+xpa p1 a vdd vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
+xpb p2 b p1 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
+xpc y c p2 vdd sky130_fd_pr__pfet_01v8 w=2.52 l=0.18 ad=0.7308 as=0.7308 pd=5.62 ps=5.62 $ three in series
 cw1 p1 vss 0.5f
 cw2 p2 vss 0.5f
 .ends monitor_nor3
 
-.subckt monitor_toggle c rn q vdd vss
-* static toggle stage, rising edge of c, cleared while rn is low
-xci c cb vdd vss monitor_inv
-xtmn qb cb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xtmp qb c m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xm m1 rn m2 vdd vss monitor_nand2
-xfmp1 fm1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmp2 m1 cb fm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmn2 m1 c fm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmn1 fm2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xtsn m2 c qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xtsp m2 cb qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xq qb q vdd vss monitor_inv
-xfsp1 qb c fs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfspq fs1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfspr fs1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds qb high while cleared
-xfsn1 qb cb fs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfsnq fs2 q fs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfsnr fs3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-cw1 cb vss 1f
-cw2 m1 vss 0.5f
-cw3 m2 vss 0.5f
-cw4 qb vss 1f
-cw5 fm1 vss 0.2f
-cw6 fm2 vss 0.2f
-cw7 fs1 vss 0.2f
-cw8 fs2 vss 0.2f
-cw9 fs3 vss 0.2f
-.ends monitor_toggle
+.subckt monitor_flop c cb d forcen s sb vdd vss
+* static flop, rising edge of c
+* The slave node s holds the inverse of d. Low forcen holds s high through the
+* master's gate rather than a pull-down, so the force never fights an open pass
+* gate. The keepers are clocked, because at ss_cold and 1.05 V even a 0.42/4 nfet
+* keeper beats two series pfets.
 
-.subckt monitor_register c d rn q vdd vss
-* static register, rising edge of c, cleared while rn is low
-xci c cb vdd vss monitor_inv
-xtmn d cb m1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xtmp d c m1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xm m1 rn m2 vdd vss monitor_nand2
-xfmp1 fm1 m2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmp2 m1 cb fm1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmn2 m1 c fm2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfmn1 fm2 m2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xtsn m2 c qb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xtsp m2 cb qb vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum pass gate
-xq qb q vdd vss monitor_inv
-xfsp1 qb c fs1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfspq fs1 q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfspr fs1 rn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds qb high while cleared
-xfsn1 qb cb fs2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfsnq fs2 q fs3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-xfsnr fs3 rn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak keeper
-cw1 cb vss 1f
-cw2 m1 vss 0.5f
-cw3 m2 vss 0.5f
-cw4 qb vss 1f
-cw5 fm1 vss 0.2f
-cw6 fm2 vss 0.2f
-cw7 fs1 vss 0.2f
-cw8 fs2 vss 0.2f
-cw9 fs3 vss 0.2f
-.ends monitor_register
+* master, open while c is low
+xmn d cb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp d c a vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn1 b a n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfn2 n1 forcen vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfpa b a vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfpb b forcen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkmp1 k1 b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkmp2 a cb k1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkmn2 a c k2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkmn1 k2 b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* slave, open while c is high
+xsn b c s vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsp b cb s vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xon sb s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xop sb s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xksp1 k3 sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xksp2 s c k3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xksn2 s cb k4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xksn1 k4 sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+cw1 a vss 0.5f
+cw2 b vss 1f
+cw3 s vss 1f
+cw4 n1 vss 0.2f
+cw5 k1 vss 0.2f
+cw6 k2 vss 0.2f
+cw7 k3 vss 0.2f
+cw8 k4 vss 0.2f
+.ends monitor_flop
 
 * clock phases
-* The monitor's phase ck is a register on the rising edge of clk, so it samples
-* the divider at a rising edge, decides in that high phase and holds its answer
-* through the low phase. The divider and the delay capacitor are recharged after
-* the next rising edge. Every edge and every recharge then falls in the high
+* The monitor's phase ck comes from a toggle on the rising edge of clk, so it
+* samples the divider at a rising edge, decides in that high phase and holds its
+* answer through the low phase. The divider and the delay capacitor are recharged
+* after the next rising edge. Every edge and every recharge then falls in the high
 * phase of clk, outside the rise window, in the periods that decide and in those
-* that do not. The register takes go only at the edge, because a clear on go
-* would cut short the decision whose set or clear changes go.
-xnext gon ck next vstore vss monitor_nor2
-xphase clk next rstn ck vstore vss monitor_register
-xck2 ck ckb vstore vss monitor_inv
+* that do not. The power-on detector holds the toggle with phase low, so the
+* divider stays tied to storage until it lets go.
+xclkb clk clkb vstore vss monitor_inv
+xphase clk clkb phasen rstn phasen phase vstore vss monitor_flop
 
 * decision rate
-* With ready low the phase register alternates, so the monitor decides every other
-* period. With ready high it decides once in 16 periods, while the counter
-* passes 1111 and 1110, and before the power-on detector lets go it does not
-* decide at all. The counter is cleared while the state is reset.
-xdiv0 clk q count0 vstore vss monitor_toggle
-xdiv1 count0 q count1 vstore vss monitor_toggle
-xdiv2 count1 q count2 vstore vss monitor_toggle
-xdiv3 count2 q count3 vstore vss monitor_toggle
-xturn count1 count2 count3 turnn vstore vss monitor_nand3
-xhold q turnn hold vstore vss monitor_nand2
-xgon hold rstn gon vstore vss monitor_nand2
-xgo gon go vstore vss monitor_inv
+* A counter on the falling edge of phase passes one phase pulse in eight to ck
+* while ready is high, one period in 16. While the state is reset the counter is
+* held at 000, so ck follows phase and the monitor decides every other period.
+* The counter only moves while phase is low, and it is at 000 whenever a set or
+* clear changes the state, so a decision is never cut short.
+xcount0 phasen phase count0n q count0n count0 vstore vss monitor_flop
+xcount1 count0n count0 count1n q count1n count1 vstore vss monitor_flop
+xcount2 count1n count1 count2n q count2n count2 vstore vss monitor_flop
+xturn count0n count1n count2n turnn vstore vss monitor_nand3
+xck phasen turnn ck vstore vss monitor_nor2
+xckb ck ckb vstore vss monitor_inv
 
 * The StrongARM fires on a copy of ck delayed by about 40 ns, so that the sampled
 * divider has settled to well under 0.1 mV before the decision. The delay node is
@@ -144,7 +124,7 @@ xgo gon go vstore vss monitor_inv
 xrd1 ck rdrive vstore vss monitor_inv
 xrd rdrive rdelay vss sky130_fd_pr__res_high_po w=0.35 l=160 $ 150 kohm, with the MIM below a 45 ns RC
 xcd rdelay vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12 $ 0.3 pF, half the charge of a 0.6 pF delay
-xrdp rdelay ck vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the delay node within 5 ns
+xrdp rdelay ck vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ recharges the delay node within 5 ns
 xrd2 rdelay ckd vstore vss monitor_inv
 
 * Evaluation is held after ck falls until the StrongARM has decided, and the
@@ -301,10 +281,10 @@ xtrim mid t51 sky130_fd_pr__cap_mim_m3_1 w=6.15 l=6.15 $ 1.5 units, raises every
 
 * divider reset to storage
 xdm mid pg vstore vstore sky130_fd_pr__pfet_01v8 w=16 l=0.25 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ time constant 15 ns at 1.05 V ss_cold, L against leakage at ff_hot
-xd51 t51 pg vstore vstore sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ time constant 15 ns at 1.05 V ss_cold
-xd16 t16 pg vstore vstore sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled to its group
-xd24 t24 pg vstore vstore sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ scaled to its group
-xd8 t8 pg vstore vstore sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ scaled to its group
+xd51 t51 pg vstore vstore sky130_fd_pr__pfet_01v8 w=12 l=0.2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 15 ns at 1.05 V ss_cold, L against leakage into a grounded group at ff_hot
+xd16 t16 pg vstore vstore sky130_fd_pr__pfet_01v8 w=4.5 l=0.2 ad=1.305 as=1.305 pd=9.58 ps=9.58 $ scaled to its group
+xd24 t24 pg vstore vstore sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ scaled to its group
+xd8 t8 pg vstore vstore sky130_fd_pr__pfet_01v8 w=3 l=0.2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ scaled to its group
 
 * sample switches, each group grounded while it is selected
 xs51 ckb pgl s51 vstore vss monitor_nor2
@@ -322,17 +302,17 @@ xsel8 opt_hi qb n8 vstore vss monitor_nand2
 
 * StrongARM
 xtail tail ev vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ pulls the pair sources low within 1 ns
-xtp tail ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pair off while the divider settles
+xtp tail ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ holds the pair off while the divider settles
 xia xa mid tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ pair sigma 1.2 mV, and the current to decide in 150 ns at ss_cold
 xib xb vref tail vss sky130_fd_pr__nfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matched to xia
 xna oa ob xa vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch share about 1.5 mV at the input
 xnb ob oa xb vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xna
 xpa oa ob vstore vstore sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ latch share about 1.3 mV at the input
 xpb ob oa vstore vstore sky130_fd_pr__pfet_01v8 w=1.5 l=0.3 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ matched to xpa
-xra oa ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
-xrb ob ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
-xrxa xa ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the pair off, so its gate charge stays out of the sample
-xrxb xb ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xrxa
+xra oa ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xrb ob ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ precharge, minimum
+xrxa xa ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ keeps the pair off, so its gate charge stays out of the sample
+xrxb xb ev vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ matched to xrxa
 xref vref vss sky130_fd_pr__cap_mim_m3_1 w=55 l=55 $ 6 pF, near the divider seen from mid, so both inputs move alike when the pair kicks back
 
 * hysteresis state, cleared by the power-on detector
@@ -360,7 +340,10 @@ xpmo1 pmo pmir vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpmo2 pdet pmir pmo vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the drain swing, so the copy holds at 1.2 V
 xpmh phys pmir vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 15% extra pull-up while held, some 10 mV of hysteresis
 xpsw pdet rdet phys vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-xpi1 pdet rdet vstore vss monitor_inv
+* The first inverter keeps a 0.15 um pfet, since its threshold on the slow
+* detector node sets where the detector lets go.
+xpi1n rdet pdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
+xpi1p rdet pdet vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpi2 rdet rst vstore vss monitor_inv
 xpi3 rst rstn vstore vss monitor_inv
 
@@ -410,14 +393,15 @@ cw42 phys vss 0.5f
 cw43 rdet vss 1f
 cw44 rst vss 1f
 cw45 rstn vss 2f
-cw46 go vss 1f
-cw47 count0 vss 1f
-cw48 count1 vss 1f
-cw49 count2 vss 1f
-cw50 count3 vss 1f
-cw51 turnn vss 0.5f
-cw52 hold vss 0.5f
-cw53 gon vss 0.5f
-cw54 next vss 0.5f
+cw46 phasen vss 1f
+cw47 phase vss 1f
+cw48 count0 vss 1f
+cw49 count1 vss 1f
+cw50 count2 vss 0.5f
+cw51 count0n vss 1f
+cw52 count1n vss 1f
+cw53 count2n vss 1f
+cw54 turnn vss 0.5f
+cw55 clkb vss 1f
 
 .ends monitor
