@@ -340,8 +340,8 @@ xpmo1 pmo pmir vstore vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 xpmo2 pdet pmir pmo vstore sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ takes the drain swing, so the copy holds at 1.2 V
 xpmh phys pmir vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 15% extra pull-up while held, some 10 mV of hysteresis
 xpsw pdet rdet phys vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum switch
-* The first inverter keeps a 0.15 um pfet, since its threshold on the slow
-* detector node sets where the detector lets go.
+* The first inverter keeps a 0.15 um pfet, as in the first cut. With a 0.18 um
+* pfet the draw at 0.4 V and ff_hot nearly doubled.
 xpi1n rdet pdet vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as the inverter
 xpi1p rdet pdet vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ as the inverter
 xpi2 rdet rst vstore vss monitor_inv
