@@ -1,5 +1,6 @@
 * slope detector in fast mode: decisions over a rise sequence at 2 MHz, and draw
-* (slow mode, droop and standby are in the slope detector's slow bench)
+* (slow mode, droop and standby are in the slope detector's slow bench; the
+* monitor's ready is stood in for by storage through 2 kohm)
 .include ../circuits/slope_detector.sp
 
 * Fast mode
@@ -23,7 +24,9 @@ vsense_fast store_fast supply_fast 0
 vphase phase 0 pulse(1 0 250n 2n 2n 248n 500n)
 bclock_fast clock_source_fast 0 v = v(store_fast)*v(phase)*(time < 8.3u)
 rclock_fast clock_source_fast clock_fast 2k
-xfast supply_fast clock_fast grew_fast ok_fast 0 slope_detector
+bready_fast ready_source_fast 0 v = v(store_fast)
+rready_fast ready_source_fast ready_fast 2k
+xfast supply_fast clock_fast ready_fast grew_fast ok_fast 0 slope_detector
 
 * Steady climb from 1.2 V, 25 mV a step: four equal 10 mV rises, then rise
 * differences of -120 -120 -50 -50 -20 -20 20 20 50 50 120 120 uV, so that
@@ -45,7 +48,9 @@ rload_climb store_climb 0 1meg
 vsense_climb store_climb supply_climb 0
 bclock_climb clock_source_climb 0 v = v(store_climb)*v(phase)*(time < 8.3u)
 rclock_climb clock_source_climb clock_climb 2k
-xclimb supply_climb clock_climb grew_climb ok_climb 0 slope_detector
+bready_climb ready_source_climb 0 v = v(store_climb)
+rready_climb ready_source_climb ready_climb 2k
+xclimb supply_climb clock_climb ready_climb grew_climb ok_climb 0 slope_detector
 
 * Fast mode with storage held at 1.45 V: the detector's own draw, since
 * held storage moves no hold capacitor. The sampler starts from zero here,
@@ -53,7 +58,9 @@ xclimb supply_climb clock_climb grew_climb ok_climb 0 slope_detector
 vheld supply_held 0 1.45
 bclock_held clock_source_held 0 v = 1.45*v(phase)*(time < 8.3u)
 rclock_held clock_source_held clock_held 2k
-xheld supply_held clock_held grew_held ok_held 0 slope_detector
+vready_held ready_source_held 0 1.45
+rready_held ready_source_held ready_held 2k
+xheld supply_held clock_held ready_held grew_held ok_held 0 slope_detector
 
 * Search logic inputs as loads
 .subckt logic_input a vdd
@@ -70,8 +77,8 @@ xload_ok_held ok_held supply_held logic_input
 
 .control
 set num_threads=1
-save v(store_fast) v(grew_fast) v(ok_fast) v(xfast.tap) v(xfast.clk_bar) v(xfast.connect) v(xfast.bank)
-+ v(store_climb) v(grew_climb) v(ok_climb) v(xclimb.tap) v(xclimb.clk_bar) v(xclimb.connect) v(xclimb.bank)
+save v(store_fast) v(grew_fast) v(ok_fast) v(xfast.tap) v(xfast.clk_bar) v(xfast.run) v(xfast.bank)
++ v(store_climb) v(grew_climb) v(ok_climb) v(xclimb.tap) v(xclimb.clk_bar) v(xclimb.run) v(xclimb.bank)
 + i(vsense_fast) i(vsense_climb) i(vheld)
 
 * fast run
@@ -104,7 +111,7 @@ foreach run fast climb
     let half = 0.5*1.45
     let start_edge = v(xfast.tap)
     let end_edge = v(xfast.clk_bar)
-    let integrating = v(xfast.connect)
+    let running = v(xfast.run)
     let bank_now = v(xfast.bank)
     let storage = v(store_fast)
     let grew_now = v(grew_fast)
@@ -114,7 +121,7 @@ foreach run fast climb
     let half = 0.5*1.2
     let start_edge = v(xclimb.tap)
     let end_edge = v(xclimb.clk_bar)
-    let integrating = v(xclimb.connect)
+    let running = v(xclimb.run)
     let bank_now = v(xclimb.bank)
     let storage = v(store_climb)
     let grew_now = v(grew_climb)
@@ -135,7 +142,7 @@ foreach run fast climb
     let td = -1
     meas tran ts when start_edge=0.45 fall=1 td=$&clock_fall
     meas tran te when end_edge=$&half fall=1 td=$&clock_rise
-    meas tran td when integrating=$&half fall=1 td=$&clock_rise
+    meas tran td when running=$&half fall=1 td=$&clock_rise
     let v_start = -1
     let v_end = -1
     let g1 = -1

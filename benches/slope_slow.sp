@@ -13,7 +13,9 @@ cstore_slow store_slow 0 250p
 vsense_slow store_slow supply_slow 0
 vclock_slow clock_source_slow 0 pulse({vdd} 0 500u 2n 2n 500u 1m)
 rclock_slow clock_source_slow clock_slow 2k
-xslow supply_slow clock_slow grew_slow ok_slow 0 slope_detector
+bready_slow ready_source_slow 0 v = v(store_slow)
+rready_slow ready_source_slow ready_slow 2k
+xslow supply_slow clock_slow ready_slow grew_slow ok_slow 0 slope_detector
 
 * Search logic inputs as loads
 .subckt logic_input a vdd

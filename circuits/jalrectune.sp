@@ -9,7 +9,7 @@ xbank rf_p rf_n c0 c1 c2 c3 c4 c5 vstore vss bank
 xmux sc0 sc1 sc2 sc3 sc4 sc5 l0 l1 l2 l3 l4 l5 ready c0 c1 c2 c3 c4 c5 vstore vss code_mux
 
 * search blocks
-xdet vstore clk grew rise_ok vss slope_detector
+xdet vstore clk ready grew rise_ok vss slope_detector
 xmon vstore vref opt_hi clk half ready vss monitor
 xlim vstore vstore vref ibias clamp half vss limiter
 
