@@ -6,6 +6,7 @@ TEMP ?= 27
 PAV ?= -15
 SPEED ?= fast
 START ?= +5
+ERROR ?= 0
 JOBS ?= $(shell nproc)
 
 COSIM := build/cosim/search_cosim.so
@@ -41,7 +42,8 @@ sweep:
 	$(PYTHON) -m jalrectune.sweep --corner $(CORNER) --temp $(TEMP) --pav $(PAV) --jobs $(JOBS)
 
 search: $(COSIM)
-	$(PYTHON) -m jalrectune.search --speed $(SPEED) --pav $(PAV) --start $(START) --corner $(CORNER) --temp $(TEMP)
+	$(PYTHON) -m jalrectune.search --speed $(SPEED) --pav $(PAV) --start $(START) --corner $(CORNER) --temp $(TEMP) \
+		--error-mv $(ERROR)
 
 test: cosim
 	$(PYTHON) -m pytest -q tests

@@ -190,8 +190,9 @@ def run(runner):
     first_code, codes = sequence()
     found, _ = runner.run("carry_settle", settle_deck(first_code), parents=("bank",))
     (draw,) = spice.need(found, "settle_draw")
-    # With RF off the macro's fast-mode draw (about 8 uA at tt and 1.45 V) would take storage below the monitor's
-    # 1.1 V threshold in about 20 steps, so we feed storage with what the settling run drew from its held storage.
+    # With RF off the macro's fast-mode draw and the 1 Mohm load (about 3.5 uA at tt and 1.45 V) would take storage
+    # most of the way to the monitor's 1.1 V threshold over the run, so we feed storage with what the settling run
+    # drew from its held storage.
     # The feed is the same in every step, so it leaves each step's switching charge as it was. vhold supplies the
     # draw, so its current is negative.
     feed = -draw

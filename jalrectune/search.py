@@ -143,11 +143,57 @@ print storage_change_mv
 """
 
 
-def deck(pav_dbm, start_code, period, steps=STEPS):
+# Decision error of a known size (finding 12): a charge step onto the detector's sum node pos, made while the hold
+# nodes are shared onto it and undone after the decision. A step of q on pos moves pos - neg as a rise difference of
+# q / C_hold would, so the source swings the error times C_hold / C_inject, a ratio read from the kit's MIMs at the
+# run's corner.
+INJECT_NODE = "xdut.xdet.pos"
+# the same MIM from neg to vss keeps the two sum nodes loaded alike, since 9 fF on pos alone shifts pos - neg by
+# about 20 uV at the climb's common level
+TWIN_NODE = "xdut.xdet.neg"
+INJECT_SIZE = 2
+HOLD_SIZE = 35
+
+
+def injection_ratio(runner):
+    """C_hold / C_inject of the kit's MIMs at the runner's corner, from an ac run."""
+    body = f"""
+vhold hold 0 dc 0 ac 1
+xhold hold 0 sky130_fd_pr__cap_mim_m3_1 w={HOLD_SIZE} l={HOLD_SIZE}
+vinject inject 0 dc 0 ac 1
+xinject inject 0 sky130_fd_pr__cap_mim_m3_1 w={INJECT_SIZE} l={INJECT_SIZE}
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let inject_ratio = imag(i(vhold)) / imag(i(vinject))
+print inject_ratio
+.endc
+"""
+    found, _ = runner.run("inject_ratio", body, parents=())
+    (ratio,) = spice.need(found, "inject_ratio")
+    if not 50 < ratio < 1000:
+        raise spice.SpiceError(f"the hold to injection capacitance ratio {ratio:g} is not plausible")
+    return ratio
+
+
+def error_injection(node, twin, volts, first_rise, period):
+    """The injection source: up from 20 to 40 ns after each rising clock edge, while the hold nodes are shared on
+    pos and before either StrongARM fires, and down again from 150 to 170 ns, after the decision is latched."""
+    return f"""
+* decision error injected by the bench
+vinject inject_source 0 pulse(0 {volts:.6g} {first_rise + 20e-9:g} 20n 20n 110n {period:g})
+xinject inject_source {node} sky130_fd_pr__cap_mim_m3_1 w={INJECT_SIZE} l={INJECT_SIZE}
+xinject_twin {twin} 0 sky130_fd_pr__cap_mim_m3_1 w={INJECT_SIZE} l={INJECT_SIZE}
+"""
+
+
+def deck(pav_dbm, start_code, period, steps=STEPS, error_volts=0.0):
     """From the settled state: RF on at zero, the first falling clock edge after RF_SETTLE, then the steps."""
     length = RF_SETTLE + steps * period + 2e-9
-    body = bench(pav_dbm, start_code, f"cstore vstore 0 {STORAGE:g}", clock_source(period, RF_SETTLE - period / 2),
-                 ic_file="settled.ic")
+    first_rise = RF_SETTLE - period / 2
+    injection = error_injection(INJECT_NODE, TWIN_NODE, error_volts, first_rise, period) if error_volts else ""
+    body = bench(pav_dbm, start_code, f"cstore vstore 0 {STORAGE:g}", clock_source(period, first_rise),
+                 ic_file="settled.ic", conditions=injection)
     return body + f"""
 .tran 20p {length:g} 0 20p uic
 .control
@@ -199,15 +245,19 @@ def read(runner, period, steps=STEPS):
     return record
 
 
-def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="search"):
-    """Settle, check the settled start, then the run; returns the record and the run's own figures."""
+def whole_run(runner, pav_dbm, start_code, speed="fast", steps=STEPS, tag="search", error_mv=0.0):
+    """Settle, check the settled start, then the run; returns the record and the run's own figures.
+
+    error_mv adds that much to the rise difference of every grew decision, through the bench's injection.
+    """
     period = PERIOD[speed]
+    error_volts = error_mv * 1e-3 * injection_ratio(runner) if error_mv else 0.0
     parents = ("bank", "jalrectune")
     runner.run(f"{tag}_settle", settle_deck(start_code, period), parents=parents)
     found, _ = runner.run(f"{tag}_check", check_deck(start_code, period), parents=parents)
     (change,) = spice.need(found, "storage_change_mv")
-    runner.run(tag, deck(pav_dbm, start_code, period, steps), parents=parents)
-    figures = {"storage_change_rf_off_mv": change, "whole_cpu_minutes": runner.cpu_seconds[tag] / 60,
+    runner.run(tag, deck(pav_dbm, start_code, period, steps, error_volts), parents=parents)
+    figures = {"injected_error_mv": error_mv, "storage_change_rf_off_mv": change, "whole_cpu_minutes": runner.cpu_seconds[tag] / 60,
                "settle_cpu_minutes": runner.cpu_seconds[f"{tag}_settle"] / 60}
     return read(runner, period, steps), figures
 
@@ -269,6 +319,16 @@ def parse_power(text):
     return value
 
 
+def parse_error(text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"ERROR must be a number in mV, not {text!r}") from None
+    if not math.isfinite(value) or abs(value) > 5:
+        raise argparse.ArgumentTypeError(f"ERROR={text} mV is larger than any rise difference the search meets")
+    return value
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="make search", description=__doc__.split("\n")[0])
     parser.add_argument("--speed", default="fast", choices=["fast", "slow"])
@@ -276,6 +336,8 @@ def main(argv=None):
     parser.add_argument("--start", type=parse_start, default=5, help="start offset from the best static code")
     parser.add_argument("--corner", default="tt", choices=spice.PROCESSES)
     parser.add_argument("--temp", type=float, default=27.0)
+    parser.add_argument("--error-mv", type=parse_error, default=0.0,
+                        help="decision error added by the bench, as rise difference in mV (finding 12)")
     parser.add_argument("--folder", default="build/runs/search")
     args = parser.parse_args(argv)
     if args.speed == "slow":
@@ -288,7 +350,9 @@ def main(argv=None):
     res, cap = spice.passives(args.corner)
     print(f"{args.corner} with resistors {res} and capacitors {cap}, {args.temp:g} C")
     print(f"best static code {best.code} at {planned:.2f} V; starting at {start_code}")
-    record, run_figures = whole_run(runner, args.pav, start_code, args.speed)
+    if args.error_mv:
+        print(f"every grew decision carries {args.error_mv:+g} mV of rise difference added by the bench")
+    record, run_figures = whole_run(runner, args.pav, start_code, args.speed, error_mv=args.error_mv)
     print_record(record)
     figures = settle_figures(record, best.code, start_code) | run_figures
     harvest.print_figures(figures)

@@ -52,6 +52,7 @@ def test_gmid_command_exits_with_a_message(arguments, words):
 
 @pytest.mark.parametrize("arguments", [
     ["--corner", "nokit"], ["--pav", "minus ten"], ["--start", "+70"], ["--start", "five"], ["--speed", "slow"],
+    ["--error-mv", "quarter"], ["--error-mv", "25"], ["--error-mv", "nan"],
 ])
 def test_search_refuses_bad_arguments_before_simulating(arguments, tmp_path):
     with pytest.raises(SystemExit) as stop:
@@ -85,3 +86,17 @@ def test_runs_outside_signoff_take_the_signoff_corners_passives(process, paramet
     for line in spice.model_header(process)[1:]:
         path = line.split('"')[1]
         assert spice.Path(path).exists(), path
+
+
+def test_error_injection_follows_each_rising_edge_and_lands_on_the_named_node():
+    lines = search.error_injection("xdut.xdet.pos", "xdut.xdet.neg", 0.0668, 1e-6, 500e-9)
+    source = next(line for line in lines.split("\n") if line.startswith("vinject"))
+    words = source.split("pulse(")[1].rstrip(")").split()
+    # up 20 ns after the rising edge, over 20 ns, every period, with the voltage and sign given
+    assert float(words[1]) == pytest.approx(0.0668) and float(words[2]) == pytest.approx(1.02e-6)
+    assert words[-1] == "5e-07"
+    assert "inject_source xdut.xdet.pos sky130_fd_pr__cap_mim_m3_1" in lines
+    # the twin loads neg alike, from vss
+    assert "xdut.xdet.neg 0 sky130_fd_pr__cap_mim_m3_1" in lines
+    negative = search.error_injection("xdut.xdet.pos", "xdut.xdet.neg", -0.0668, 1e-6, 500e-9)
+    assert "pulse(0 -0.0668 " in negative
