@@ -66,3 +66,28 @@ with it, 7% less, and both settled in 6 steps along the same codes. But every st
 (6.417 against 6.366 mV at step 1, 5.971 against 5.909 mV at step 3), and storage at the end by 0.5 mV. That is a
 quarter of the detector's 0.25 mV error budget for a saving of a few minutes, against the 20 uV that a faster setting
 must hold to be used, so the runs keep bypass off.
+
+**Start-up runs that look at their progress.** Until the cold start exists, no start-up run can release: from zero
+storage stalls near 10 mV, and from 0.6 V at ss_cold it stays at 0.60 V, yet each run went on to its full 5 or 3.5 us.
+Each run now stops once at a check (ngspice's `stop when` and `resume`): the run from zero at 1.5 us if storage is
+still below 0.1 V, where the Cold start section plans 0.6 V, and the runs from 0.6 V at 1 us if storage has gained
+less than 50 mV; it then prints `stalled = 1`. The runs from 0.6 V also stop when storage passes 1.3 V, since they ask
+only whether the latch preset either way raises `ready` early, and past the power-on trip and two of the monitor's
+decisions they are a start-up like any other. At ss_cold (`signoff sim signoff/jalrectune.toml startup --corner
+ss_cold` on 173d371) the run from zero took 7.9 minutes of CPU and those from 0.6 V 5.6 minutes, where the clean-clone
+CI on 9684e93 spent about 36 and 27 minutes on them, with the same figures (no release, no early step or release).
+The bench's `cpu_minutes` and the search and carry benches' CPU figures now come from the operating system's account
+of each ngspice process (`os.wait4`), not from ngspice's analysis time.
+
+## CI runs before this note's last changes
+
+| commit | wall | CPU | what set it |
+|---|---|---|---|
+| 584ac87 | 66.6 min (sign-off) | 418 min | first carry bench left out at 45 CPU-minutes |
+| 7c76d0e | 97 min | | search and start-up benches stopped at their limits, sharing the cores with a dozen runs |
+| dae7f72 | 82 min | about 515 min | patience 2, start-up runs two at a time |
+| 33d0e32 | stopped at 68 min | | decimated monitor: 3.5 us start-up runs took about 46 minutes each, so it was taken out |
+| 465f279 | over 120 min | | start-up runs two at a time, back to back |
+| 0629c62 | 119.7 min | 790 min | SIGNOFF FAIL on the monitor ramp's second pulse (see the note on that latch flip) |
+| 9684e93 | 89.4 min | 681 min | trtol kept at 7; the fast-mode detector row not judged |
+| 0dfaa76 | 102.9 min | 798 min | the same circuits on a slower machine |
