@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and each fault f
 case, how bad it is, what was changed, and the test or run that covers it. Findings 1 to 10 came from the first
 reading. Findings 11 and 12 came from a second reading of the plan and were worked through by the shortest simulation
 that shows them. Findings 13 to 21 came from a reading of the first whole circuit, its netlists, benches and
-waveforms at tt, and from its first sign-off runs with the mismatch rows judged. Findings 22 to 25 came from sign-off runs at the corners, and 26 to 31 from a reading of the cold-start plan. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
+waveforms at tt, and from its first sign-off runs with the mismatch rows judged. Findings 22 to 25 came from sign-off runs at the corners, 26 to 31 from a reading of the cold-start plan, 32 to 40 from a reading of the landed whole circuit on a mismatched die, and 41 and 42 from building the third-cut detector. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
 Results are from the schematic.
 
 .. list-table::
@@ -76,7 +76,7 @@ Results are from the schematic.
      - Detector error against its signal: 0.15 mV of allowed error exceeds the 0.1 mV between rises two codes from the peak, so the code can alternate between 2 and 3 codes off.
      - blocking
      - The detector bench judges every decision against the rise actually simulated, with storage climbing 25 mV a step.
-     - One fall of 0.10 mV read as a rise in 19 decisions at tt, and the .noise estimate is 0.73 mV. Open, listed.
+     - The search at tt with 0.25 mV of rise difference added to every grew decision by a bench charge step on the sum node, once in each sign (`make search SPEED=fast PAV=-10 START=+5 CORNER=tt ERROR=+0.25` and `ERROR=-0.25` on cc58c72, outside CI, about 39 minutes of CPU each): both settle in 6 steps, along 29 30 29 28 27 26 25 24 23 24 25 26 with +0.25 mV and 29 30 29 28 27 26 25 26 25 26 25 26 with -0.25 mV, against the best static code 24. The step itself, checked on the detector's flip-point bench (`python -m jalrectune.inject --corner tt`), adds +245.8 and -245.8 uV. These runs are without mismatch, whose offset is far larger (finding 32).
    * - 13
      - Slope detector draw and size: the first cut drew about 12 uA in fast mode, more than the net harvest five codes off, and its 491 MOSFETs made up two thirds of the whole circuit's run time. In the first whole run storage fell from 1.45 to 0.95 V and the monitor never released.
      - blocking
@@ -172,3 +172,59 @@ Results are from the schematic.
      - blocking
      - Trials in the note: nfet_03v3_nvt at 0.9 um makes 0.48 to 0.58 V from 0.157 V a side at every corner, where 0.5 um makes 0.27 V at tt and 0.19 V at ff_hot from 0.3 V. A start capacitor raises the swing at code 0 to 0.65 to 0.78 V, and native varactors behind an enable latch with a 1 pF reservoir hand over from it to the trimmed code (ninth trial).
      - Not run yet on a cold-start circuit, listed.
+   * - 32
+     - The slope detector has no autozero: its StrongARMs on the share nodes carry about 26 mV of offset at 1 sigma, about 60 mV of rise difference, against signals of 0.15 to 2.2 mV, so on a mismatched die every grew decision is fixed.
+     - blocking
+     - A third cut with an autozeroed two-stage charge amplifier ahead of two latches was built (see the third-cut note). It decides within about 0.15 mV at tt near 1.45 V, but fails at ss_cold, ff_hot and below 1.3 V and draws about 9.5 uA, more than the harvest five codes off, so the macro keeps the second cut.
+     - Flip-point bench (slope_offset, storage climbing 10 mV a step from 1.45 V, rise differences to plus and minus 400 uV in both banks). Second cut: -155 uV at tt, 18.8 uV at ss_cold, beyond -400 uV at ff_hot; with 30 mismatch samples at tt 27 put a bank beyond the ladder. Third cut: 38 uV at tt, 554 uV at ss_cold, 3 sigma of 30 samples -1.94 to +2.32 mV. Open, listed.
+   * - 33
+     - The detector's noise figure leaves out the share network still connected when the latch fires and the StrongARM's own first phase.
+     - blocking
+     - The noise bench now counts both. The third cut's chain gain of 9 brought the estimate to 223 uV. The third-cut note shows that 150 uV at 3 sigma and the 1.0 uA draw cannot both be met with four hold samples on storage a decision (finding 42).
+     - slope_noise on the second cut: hold nodes 38 uV rms each (.noise), share network 201 uV rms of rise difference, StrongARM 2 mV rms at its input by hand: 14.4 mV at 3 sigma for grew and 6.0 mV for rise_ok at every corner. Open, listed.
+   * - 34
+     - The detector's ten MIMs put about 22 pF on storage during a start-up.
+     - major
+     - The third cut lets its hold nodes float with storage before ready, but then needs about 56 pC at the release (finding 41). Not in the macro.
+     - slope_ready bench, 0.4 to 1.4 V climb with the clock running: 34.5, 37.4 and 31.0 pF on the second cut at tt, ss_cold and ff_hot; 1.04 to 2.52 pF on the third cut. Open, listed.
+   * - 35
+     - The limiter's fast-charge benches loaded its divider more lightly than the macro does, so the 1.934 V peak at ss_cold would land near 2.0 V.
+     - major
+     - Bottom-plate capacitance beside each divider MIM, a copy of the monitor's power-on sense device and its mirror on half in every limiter bench, two MIMs turned and two resized so the fast-charge shares are those of the third cut (see the note on the macro's loads).
+     - limiter_transient: peaks 1.879, 1.924 and 1.848 V into 20 pF and 1.888, 1.902 and 1.840 V into 250 pF; below onset at most 13.6, 6.3 and 14.3 nA; onset and clamp met with 30 samples; stability 52.6, 47.3 and 61.6 degrees. The onset from a slow ramp agrees with the DC sweep within 1.06 mV in every sample; one ss_cold sample's clamp differs by 18.6 mV where the sweep needed ngspice's transient fallback, listed. The feed step stays unmet, listed.
+   * - 36
+     - The frugal monitor was taken out for run cost, so the macro's monitor drew about 6 uA in fast mode.
+     - major
+     - The decimated monitor is back, with a toggle and a 3-bit counter in place of its phase register, 4-bit counter and decode (212 MOSFETs), its divider tied to storage until power-on, and longer logic and reset pfets against leakage into the rise window at ff_hot.
+     - monitor_draw: 0.595, 0.650 and 0.582 uA at tt, ss_cold and ff_hot, 0.002, 0.0003 and 0.014 uA at 0.4 V before power-on, rise-window spread 0.31, 0.29 and 1.14 fC. The four threshold rows with 30 samples at every corner: worst 3 sigma -30.8 mV (1.7 V rising, ff_hot). Met.
+   * - 37
+     - Run cost leaves no room in CI: clean-clone runs took 89 to 130 minutes of wall time and 681 to 935 minutes of CPU.
+     - major
+     - Each whole-circuit run takes its CPU time from the operating system. Start-up runs stop once they have shown that they stall, and the runs from 0.6 V stop at 1.3 V. bypass=1 was tried and not kept (7% less CPU, rises moved by up to 62 uV). See the note on the run cost.
+     - The clean-clone CI, which prints its wall and CPU time; its figures are in the README's sign-off paragraph and, while over the Simulation cost section's aim, in the run-cost row of the pending list.
+   * - 38
+     - The bench clock was locked to the RF source, so the ripple at twice the carrier cancelled in every rise.
+     - minor
+     - The clock period of the search, start-up and carry benches is 500 ns plus 0.382 of an RF period.
+     - The search, start-up and carry benches in CI.
+   * - 39
+     - The README read as a run diary.
+     - minor
+     - The README is a product page; the history of CI runs is in the note on the run cost.
+     - None (style).
+   * - 40
+     - The search record printed a rise over the whole step, which the detector never judged.
+     - minor
+     - The record prints the rise from the detector's start sample (its start tap crossing 0.45 V, read off the run) to the rising clock edge, beside the whole-step change and the start sample's delay.
+     - Search bench at tt (`signoff sim signoff/jalrectune.toml search --corner tt` on d35cc01): 9.23 mV over the detector's window in step 1 against 17.72 mV over the step, start sample 38.4 to 42.2 ns after the falling edge.
+   * - 41
+     - A hold node that floats with storage before ready must take C times the storage voltage at the first reset after it: 56 pC for the third cut's four 9.84 pF nodes at 1.4 V, which would pull a 20 pF storage to about 0.5 V, below the monitor's lower threshold.
+     - major
+     - None yet. The charge must come either during the climb (finding 34) or slowly after the release while the logic holds.
+     - By hand, in the third-cut note. Open with the capacitance row.
+   * - 42
+     - With four hold samples a decision, the hold nodes take 41 uV rms of rise difference at 10 pF, and the amplifier that brings the rest under the 150 uV row needs about 9 pC a decision, 18 uA at 2 MHz, against the 1.0 uA draw row.
+     - major
+     - None yet: the noise row, the draw row or the hold scheme has to change.
+     - By hand, in the third-cut note. Open with the noise and draw rows.
+
