@@ -26,134 +26,167 @@ a shunt limiter keeps storage below 1.95 V.
                                    +-------------------+
 ```
 
+From storage precharged above about 0.7 V the macro harvests at every corner, and its search settles within two
+codes in six steps at tt and ss_cold. Three things limit it today. It cannot start from empty storage, because the
+cold-start rail that drives the bank below about 0.6 V is not built yet, so a user must precharge storage. Its slope
+detector has no autozero: on a real die the comparator's offset (tens of millivolts against signals of 0.15 to
+2.2 mV) would fix every decision, and even without mismatch its offset at ff_hot turns three falls into growth, so the
+search there does not settle within ten steps. And a feed that steps to 100 uA within 20 us lifts storage past
+1.95 V before the limiter follows. Each stands in `signoff/pending` with its figures; the third-cut detector that was
+tried is in the note on it.
+
 ## Results
 
-Every figure below is from the schematic (hand-written SPICE with estimated wire loads), simulated in ngspice 45 on the
-kit's models. None is from an extracted layout yet, and the envelope model does not exist yet. The run that made each
-figure is named beside it: `signoff sim signoff/jalrectune.toml BENCH --corner CORNER` (or the whole `signoff run`),
-and its folder under `build/signoff/` keeps the decks and logs.
+Every figure is from the schematic (hand-written SPICE with estimated wire loads) in ngspice 45 on the kit's models.
+None is from an extracted layout, and the envelope model is not built yet. "CI" is the clean-clone `.ci/run` on
+145dda1, whose folders under `build/signoff/` keep each bench's decks and logs; the bench is named in the row, and
+`signoff sim signoff/jalrectune.toml BENCH --corner CORNER` runs it alone. Rows marked "own" are the project's own;
+the others are the specification's.
 
-| row | figure | tt | ss_cold | ff_hot | limit | source and run |
-|---|---|---|---|---|---|---|
-| main function, -15 dBm into 1.2 V | storage current | 6.12 uA (code 25) | 5.60 uA (code 14) | 6.92 uA (code 39) | at least 1.2 uA | schematic; `signoff run`, bench harvest |
-| PCE, -10 dBm into 1.2 V | pce_pct | 18.9% | 18.0% | 20.1% | at least 15% | schematic; `signoff run`, bench pce |
-| tuning range, L -8% to +8% | spare codes low / high | 16 / 29 | 8 / 41 | 30 / 13 | at least 2 each | schematic; `signoff run`, bench tuning_range |
-| search, fast mode, -10 dBm | settle steps | 6 (29 to 26; best 24) | 6 (19 to 14; best 14) | 13 (43 to 44; best 38) | at most 10 | schematic; `signoff run` on 9684e93, bench search |
-| start-up, -10 dBm, 20 pF from zero | released, early steps | 0, 0 (storage 10.2 mV after 5 us) | 0, 0 (11.3 mV) | 0, 0 (10.4 mV) | 1, 0 | schematic; `signoff run` on 9684e93, bench startup |
-| start-up from 0.6 V, latch preset set / clear (our own) | early release, early steps | 0, 0 / 0, 0 (storage 1.11 V after 3.5 us, not released) | 0, 0 / 0, 0 (stays at 0.60 V) | 0, 0 / 0, 0 (1.36 V, not released) | 0, 0 | schematic; `signoff run` on 9684e93, bench startup |
-| bank held at code 0, storage held (finding 6) | plateau | 0.205 V | 0.226 V | at or below 0.2 V | | schematic; `signoff run` on 9684e93, bench startup |
-| carry bench, RF off, from 1.45 V (our own) | worst apparent rise | 125.9 uV at the 31/32 carry; every other change within 14 uV (on c51031a) | 62.9 uV (31/32) | 24.2 uV | at most 50 uV | schematic; `signoff run` on 9684e93, bench carry |
-| monitor thresholds, 3 sigma of 30 | error | all four met, within 23.0 mV | rising within 35.0 mV; falling 1.1 V and 1.3 V missed (up to 1174 and 579 mV) | all four met, within 28.7 mV | within 50 mV | schematic; `signoff sim ... monitor --corner CORNER` |
-| limiter onset at 100 nA, 3 sigma of 30 | storage voltage | 1.834 to 1.869 V | 1.833 to 1.867 V | 1.845 to 1.880 V | 1.80 to 1.90 V | schematic; `signoff sim ... limiter --corner CORNER --samples 30` on 3b93f7b |
-| limiter clamp at 100 uA, 3 sigma of 30 | storage voltage | 1.895 V | 1.899 V | 1.914 V | at most 1.95 V | schematic; as above |
-| limiter loop, 12 cases | worst phase margin | 51.7 deg | 47.3 deg | 60.4 deg | at least 45 deg | schematic; `signoff sim ... limiter_loop --corner CORNER` on 3b93f7b |
-| standby, RF off, 1 kHz, 1.2 V | power | 24.1 nW (monitor 9.8 nW, limiter 6.7 nW) | | | at most 100 nW | schematic; `signoff sim ... standby --corner tt` on 0630503 |
-| limiter fast charge, 20 pF / 250 pF (our own) | peak storage | 1.866 / 1.873 V | 1.934 / 1.896 V | 1.857 / 1.859 V | at most 1.95 V | schematic; `signoff sim ... limiter_transient --corner CORNER` on 3b93f7b |
-| limiter below onset, fast charges (our own) | largest shunt current at 1.6 and 1.75 V | 12.9 nA | 4.8 nA | 13.9 nA | at most 50 nA | schematic; as above |
-| limiter feed step (our own) | peak storage | 2.181 V | 2.156 V | 2.265 V | at most 1.95 V | schematic; as above |
-| slope detector (our own) | wrong decisions of 52 | 3 | 2 | 6 | 0 | schematic; `signoff run` on 0dfaa76, bench slope_detector (not judged in the run on 9684e93, see Sign-off) |
-| slope detector droop over 1 ms (our own) | held rise | 44.6 uV | 63.7 uV | 936.7 uV | at most 100 uV | schematic; `signoff run` on 9684e93, bench slope_slow (20 ns step) |
-| slope detector noise (our own) | 3 sigma, hold samples | 227 uV | 205 uV | 251 uV | at most 150 uV | estimate from .noise; `signoff run`, bench slope_noise |
-| stretch: reverse leakage, 1.5 V, 70 C | current | 2.09 nA | 0.51 nA | 8.40 nA | at most 2 nA | schematic; `signoff run`, bench leakage |
-| stretch: -20 dBm into 1.0 V | storage current | 1.22 uA | | | at least 1.0 uA | schematic; `signoff run`, bench low_power |
-| model agreement | error | not built | | | at most 10% | the model is not built yet |
+| row | limit | tt | ss_cold | ff_hot | source | run | state |
+|---|---|---|---|---|---|---|---|
+| harvest | >= 1.2 uA | 6.117 | 5.596 | 6.922 | schematic | CI, harvest | met |
+| main_typical | >= 1.2 uA | 6.117 | - | - | schematic | CI, harvest | met |
+| pce | >= 15 % | 18.9 | 18.01 | 20.11 | schematic | CI, pce | met |
+| tuning_low_end | >= 2 codes | 16 | 8 | 30 | schematic | CI, tuning_range | met |
+| tuning_high_end | >= 2 codes | 29 | 41 | 13 | schematic | CI, tuning_range | met |
+| search | <= 10 steps | 6 | 6 | 13 | schematic | CI, search | unmet, pending |
+| whole_typical | <= 10 steps | 6 | - | - | schematic | CI, search | met |
+| startup_release | >= 1 | 0 | 0 | 0 | schematic | CI, startup | unmet, pending |
+| startup_quiet | <= 0 steps | 0 | 0 | 0 | schematic | CI, startup | met |
+| monitor_rise_1v4 | -50 to 50 mV, 3sigma of 30 samples | -19.45 to 1.114 | -15.02 to 5.62 | -24.49 to -4.145 | schematic | CI, monitor | met |
+| monitor_fall_1v1 | -50 to 50 mV, 3sigma of 30 samples | -11.01 to 5.813 | -7.46 to 9.027 | -14.84 to 2.305 | schematic | CI, monitor | met |
+| monitor_rise_1v7 | -50 to 50 mV, 3sigma of 30 samples | -23.74 to 0.973 | -18.5 to 6.234 | -29.82 to -5.512 | schematic | CI, monitor | met |
+| monitor_fall_1v3 | -50 to 50 mV, 3sigma of 30 samples | -16.89 to 2.391 | -12.75 to 6.55 | -21.66 to -2.076 | schematic | CI, monitor | met |
+| limiter_onset | 1.8 to 1.9 V, 3sigma of 30 samples | 1.834 to 1.869 | 1.833 to 1.867 | 1.845 to 1.88 | schematic | CI, limiter | met |
+| limiter_clamp | <= 1.95 V, 3sigma of 30 samples | 1.861 to 1.895 | 1.854 to 1.894 | 1.879 to 1.914 | schematic | CI, limiter | met |
+| limiter_stability | >= 45 deg | 52.64 | 47.34 | 61.57 | schematic | CI, limiter_loop | met |
+| standby_power | <= 100 nW | 21.16 | - | - | schematic | CI, standby | met |
+| model_agreement | <= 10 % | - | - | - | no figure | CI, model | no figure, pending |
+| logic_bench | <= 0 | - | - | - | no figure | CI, logic_bench | no figure, pending |
+| logic_reset | <= 0 | - | - | - | no figure | CI, logic_reset | no figure, pending |
+| logic_routed | <= 0 | - | - | - | no figure | CI, logic_flow | no figure, pending |
+| logic_setup_slow | >= 0 ns | - | - | - | no figure | CI, logic_flow | no figure, pending |
+| logic_hold_slow | >= 0 ns | - | - | - | no figure | CI, logic_flow | no figure, pending |
+| logic_setup_fast | >= 0 ns | - | - | - | no figure | CI, logic_flow | no figure, pending |
+| logic_hold_fast | >= 0 ns | - | - | - | no figure | CI, logic_flow | no figure, pending |
+| logic_leakage | printed | - | - | - | no figure | CI, logic_flow | no figure, stretch |
+| reverse_leakage | <= 2 nA | 2.092 | 0.5069 | 8.403 | schematic | CI, leakage | unmet, stretch |
+| low_power | >= 1 uA | 1.221 | - | - | schematic | CI, low_power | met, stretch |
+| limiter_fast_charge_20p (own) | <= 1.95 V | 1.879 | 1.924 | 1.848 | schematic | CI, limiter_transient | met |
+| limiter_fast_charge_250p (own) | <= 1.95 V | 1.888 | 1.902 | 1.84 | schematic | CI, limiter_transient | met |
+| limiter_below_onset (own) | <= 50 nA | 13.57 | 6.295 | 14.27 | schematic | CI, limiter_transient | met |
+| limiter_feed_step (own) | <= 1.95 V | 2.185 | 2.157 | 2.293 | schematic | CI, limiter_transient | unmet, pending |
+| limiter_sweep_vs_ramp (own) | <= 3 mV, every one of 30 samples | 0.755 to 0.945 | 0.852 to 18.64 | 0.655 to 0.798 | schematic | CI, limiter | unmet, pending |
+| monitor_ramp_one_release (own) | 1 to 1 | 1 | 1 | 1 | schematic | CI, monitor_ramp | met |
+| monitor_ramp_no_early_release (own) | <= 0 | 0 | 0 | 0 | schematic | CI, monitor_ramp | met |
+| monitor_draw (own) | <= 1 uA | 0.5949 | 0.6501 | 0.5815 | schematic | CI, monitor_draw | met |
+| monitor_draw_before_release (own) | <= 0.1 uA | 0.00201 | 0.0003091 | 0.01384 | schematic | CI, monitor_draw | met |
+| monitor_idle_before_release (own) | <= 20 mV | 3.868e-05 | 0.001671 | 2.912e-06 | schematic | CI, monitor_draw | met |
+| monitor_window_charge (own) | <= 12 fC | 0.3115 | 0.2871 | 1.145 | schematic | CI, monitor_draw | met |
+| carry_apparent_rise (own) | <= 50 uV | 118.5 | 55.96 | 23.8 | schematic | CI, carry | unmet, pending |
+| startup_no_early_release (own) | <= 0 | 0 | 0 | 0 | schematic | CI, startup | met |
+| slope_decisions (own) | <= 0 | 3 | 2 | 6 | schematic | CI, slope_detector | unmet, pending |
+| slope_droop (own) | <= 100 uV | 44.63 | 63.68 | 936.7 | schematic | CI, slope_slow | unmet, pending |
+| slope_noise (own) | <= 150 uV | 1.44e+04 | 1.44e+04 | 1.439e+04 | schematic, included by the deck | CI, slope_noise | unmet, pending |
+| slope_noise_rise_ok (own) | <= 150 uV | 6002 | 6002 | 6003 | schematic, included by the deck | CI, slope_noise | unmet, pending |
+| slope_offset (own) | -50 to 50 uV, 3sigma of 30 samples | -2211 to 2991 | - | - | schematic | CI, slope_offset | unmet, pending |
+| slope_offset_systematic (own) | -50 to 50 uV | -155 | 18.75 | -1000 | schematic | CI, slope_offset | unmet, pending |
+| slope_climb_error (own) | <= 100 uV | 298.5 | 70 | 1000 | schematic | CI, slope_offset | unmet, pending |
+| slope_climb_error_mismatch (own) | <= 100 uV, every one of 30 samples | 128.5 to 1000 | - | - | schematic | CI, slope_offset | unmet, pending |
+| slope_draw (own) | <= 1 uA | 2.219 | 2.314 | 2.317 | schematic | CI, slope_detector | unmet, pending |
+| slope_start_delay (own) | >= 25 ns | 30.81 | 37.32 | 24.91 | schematic | CI, slope_detector | unmet, pending |
+| slope_ready_capacitance (own) | <= 1 pF | 34.51 | 37.37 | 30.97 | schematic | CI, slope_ready | unmet, pending |
 
-Every `signoff run` figure is from a clean-clone run of `.ci/run`. The search, start-up, plateau, carry and slope
-detector rows come from the run on 9684e93 (see Sign-off below), but for the fast-mode detector row. The other `signoff run` rows come from the run on
-commit 7c76d0e, which brought in the carry bench and the start-up bench's new runs;
-there the search and start-up benches ran past their time limits while they shared the cores with a dozen other runs.
-Their figures come from the run on commit dae7f72, which gives the sign-off a patience of 2 and runs the start-up runs
-two at a time; no circuit changed between the two commits. The figures marked `signoff sim` were made on the commit
-before, 584ac87, whose monitor, standby and detector circuits are those of 7c76d0e, and the clean-clone run on 7c76d0e
-gave the same worst figures for those rows. The best code of the harvesting rows comes from the rectifier's simulated input admittance,
-refined by transistor runs at the neighbouring codes, until the model exists.
-
-The limiter now has a footer under its shunt that a level detector on the OTA pair opens only from about 1.78 V (see
-the limiter's third-cut note), so a shunt gate charged in a fast climb or left near 0.5 V by the settling run no
-longer takes the harvest below onset. A monitor that decides once in 16 periods met its 1.0 uA draw in fast mode at
-every corner, but it doubled the monitor's MOSFETs and made the whole-circuit start-up runs too slow for their time
-limit, so it is not in the macro (see the note on its decision rate), and the monitor still draws about 6 uA.
-
-The macro cannot start from empty storage yet. Below about 0.6 V the bit drivers on storage hold no code, so the tank
-sits at code 0 and storage gains only millivolts. The drive rail and start capacitance that the architecture's Cold
-start section plans are not in the macro yet; nine trial circuits are recorded in the note on the cold-start trials,
-and the ninth delivers 9.05 to 13.4 uA into 0.2 V of storage at the three corners, but only with codes that differ
-from the trimmed codes of normal operation. For a user this means that the macro must be given a precharged storage
-node (above about 0.7 V, where the Cold start section measured 9.1 to 15.0 uA at the best codes) until the cold start
-is built.
-
-Rows still open, with their best figures and reasons, are listed in `signoff/pending`, which CI prints.
+The state is judged against the row's limit over every figure printed; "pending" rows stand in `signoff/pending` with
+their reasons, and "stretch" rows gate nothing. Mismatch rows give the range of 3 sigma about the mean, or of every
+sample where each must hold; the flip-point bench (slope_offset) prints a flip point beyond its 400 uV ladder as
+1000 uV. The slope_noise figures add to the hold nodes' `.noise` the share network's kT/C and a hand estimate of the
+StrongARM's first phase (2 mV rms at its input), as the bench's comments give them. A search that has not settled
+within the twelve steps it runs reads 13. The table was written by
+`python3 -m jalrectune.results build/signoff/jalrectune/spec/values.csv CI` from that run and pasted in.
 
 ## Getting started
 
-The main job is a whole-circuit search run: the antenna, every analog block as transistors and the search logic
-through ngspice's d_cosim, started five codes off resonance.
+Two commands set the project up on a machine with the tools installed (ngspice 45, Verilator, the kit under
+`$PDK_ROOT`): the first builds the search logic for ngspice's d_cosim, the second runs the tests.
 
 ```
-make search SPEED=fast PAV=-10 START=+5
-```
-
-It first finds the best static code by transistor runs, then settles the whole circuit with RF off at the 1.45 V
-precharge (60 us, the clock running for the last six periods), checks that the settled state holds storage, and runs
-the twelve steps from it with KLU. The twelve steps took 43.7 minutes of CPU at tt with up to five other runs on the
-machine (`signoff sim signoff/jalrectune.toml search --corner tt` on 9684e93, schematic).
-The run prints the code, rise, storage voltage, the macro's current and the limiter's shunt gate at each step. Its
-open faults are described in `signoff/pending`.
-
-The tests (the logic in ngspice, the measurement code and the command-line tools) run with
-
-```
+make cosim
 make test
 ```
 
-Other targets: `make sweep CORNER=tt TEMP=27 PAV=-15` prints the storage current at 1.2 V for every code, with the
-difference between adjacent codes as current and as the rise it makes over the fast-mode window into 250 pF, and
-`python -m jalrectune.gmid --dev nfet_01v8_lvt --L 0.15` prints the gm/ID and delay tables that sized the devices.
-`make fit`, `make charge` and `make datasheet` belong to the model, which is not built yet. Outside the sign-off
-command, `make sweep` and `make search` take the resistors and capacitors of the sign-off corner with the same
-process (ss with both high, as at ss_cold, and ff with both low, as at ff_hot) and print them. For example,
-`make sweep CORNER=ss TEMP=0 PAV=-10` gives 14.936, 15.005 and 14.489 uA at codes 13, 14 and 15, the figures of the
-pce bench at ss_cold to the last digit (schematic, `python3 -m jalrectune.sweep --corner ss --temp 0 --pav -10
---codes 12:17` and the clean-clone `signoff run`).
+The main job is a whole-circuit search run: the antenna, every analog block as transistors and the search logic
+through d_cosim, started five codes off resonance.
+
+```
+make search SPEED=fast PAV=-10 START=+5 CORNER=tt
+```
+
+It finds the best static code by transistor runs, settles the whole circuit with RF off at the 1.45 V precharge, and
+runs twelve steps of 500 ns from there. It prints, for each step, the code, the rise over the detector's own window
+(start sample to rising clock edge), the change over the whole step, the start sample's delay, storage, the macro's
+current and the limiter's shunt gate. A run takes about 40 minutes of one core on a quiet machine and about 70 with
+eight runs beside it (CI on 145dda1). `ERROR=+0.25` adds that many mV of rise difference to every `grew` decision
+through a bench charge step on the detector's sum node, and `python -m jalrectune.inject --corner tt` checks that step
+against the detector's own bench.
+
+`make sweep CORNER=ss TEMP=0 PAV=-15` prints the storage current at 1.2 V for every code, with the difference between
+adjacent codes, and `python -m jalrectune.gmid --dev nfet_01v8_lvt --L 0.15` prints the gm/ID and delay tables that
+sized the devices. Outside the sign-off command, `make sweep` and `make search` take the resistors and capacitors of
+the sign-off corner with the same process (ss with both high, ff with both low). `make fit`, `make charge` and
+`make datasheet` belong to the model and stop with a message until it is built.
+
+## Ports
+
+| port | direction | description |
+|---|---|---|
+| rf_p, rf_n | input | antenna terminals, differential |
+| vstore | supply | storage node and supply of every block, 0 to 1.95 V |
+| vss | ground | substrate and ground |
+| clk | input | bench clock, 2 MHz to acquire and 1 kHz to track, swinging 0 to `vstore` |
+| vref | input | bench reference, 0.4625 V, through 10 kohm |
+| ibias | input | bench bias, 5 nA into the macro |
+| opt_hi | input | threshold option, 0 for 1.1/1.4 V and 1 for 1.3/1.7 V |
+| sc0 to sc5 | trim links | `start_code`, held on the bank while `ready` is low (from power-on, and again after a monitor reset) and until the first falling clock edge that finds it high; the die's resonance code at -10 dBm within three codes, tied to `vstore` or `vss` |
+| c0 to c5 | output | present bank code |
+| ready | output | monitor release, high while the logic runs |
+
+## Modes
+
+The mode is only the clock rate. At 2 MHz (fast mode) the search acquires: a step is one clock period, the code
+changes on the falling edge, the detector takes the start of the rise 25 to 42 ns later and the end on the rising
+edge, and the logic keeps its direction while the rise grows and reverses it when the rise falls. At 1 kHz (slow mode)
+it tracks with the same steps. The code holds while `rise_ok` is low (RF off, or too little power to resolve a rise)
+and while the limiter's `clamp` flag is high.
+
+`opt_hi` selects the monitor's thresholds. With `opt_hi` low the monitor raises `ready` when storage passes 1.4 V and
+drops it below 1.1 V; with `opt_hi` high at 1.7 V and 1.3 V. Below its power-on trip (about 0.9 V) the monitor holds
+`ready` low whatever its comparator says, and its clocked divider stays idle. While `ready` is high it decides once
+in 16 clock periods, so that it draws under 1 uA in fast mode. The limiter works in continuous time and starts to
+conduct at 1.80 to 1.90 V.
 
 ## Sign-off
 
-The project needs the `signoff` command, which is installed on the machine and is the project's sign-off: it runs the
+The project needs the `signoff` command, which is installed on the machine and is the project's sign-off. It runs the
 benches of `signoff/jalrectune.toml` at the three corners (tt at 1.2 V and 27 C, ss_cold at 1.1 V and 0 C, ff_hot at
-1.8 V and 70 C) and holds each figure to the locked limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`,
-its last line, is signed off. Until then it ends with `SIGNOFF OPEN`, and every open item stands in `signoff/pending`.
-CI (`.ci/run`) builds the logic from source, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, prints the wall and CPU time of each, and fails on `SIGNOFF FAIL`. CI takes well over its 30-minute aim,
-because the whole-circuit search and start-up runs take 25 to 45 minutes of one core each at every corner, the
-start-up bench makes four such runs a corner, and the monitor and limiter rows run 30 mismatch samples at every
-corner. The run on 7c76d0e took 97 minutes of wall time, with the search and start-up benches stopped at their limits.
-The run on dae7f72, with a patience of 2 and the start-up runs two at a time, passed (`SIGNOFF OPEN`, 49 tests) in 82
-minutes of wall time, 4896 s of it the sign-off run, with about 515 minutes of CPU, over the aim of about 400. A run
-on 33d0e32 with the decimated monitor was stopped after 68 minutes, when its 3.5 us start-up runs had taken about
-46 minutes each by ngspice's analysis time (elapsed time, not CPU) and the 5 us ones were still running, so the start-up bench could not have ended within its
-limit; that monitor was taken out again. The run on 465f279, with the limiter's third cut, did not end within 120
-minutes, because the start-up bench ran its four whole-circuit runs two at a time; they now go at once, and its code-0
-runs stop at the first storage voltage past the plateau (see the note on the run cost of the whole circuit). The clean-clone run on 0629c62 with
-those changes ended `SIGNOFF FAIL` after 119.7 minutes of wall time and 790 minutes of CPU: the ramp from zero of the
-monitor's slow-ramp bench raised `ready` twice at tt, and every other failed item is in `signoff/pending`. That second
-pulse was the solver flipping the monitor's latch in one time step, and the ramp bench now holds trtol at 1 (see the
-note on the monitor ramp's latch flip). The whole-circuit runs now keep trtol at 7, and the slope detector's slow mode
-is a deck of its own (see the note on the run cost of the whole circuit). The run on 9684e93 ended `SIGNOFF OPEN`
-after 89.4 minutes of wall time and 681 minutes of CPU, but the fast-mode detector row was not judged there, because
-its deck no longer used the corner's supply and the row gave no reason; the row now gives it. The clean-clone run on 0dfaa76, which
-makes only that change to the configuration, ended `SIGNOFF OPEN` (49 tests) after 102.9 minutes of wall time and 798 minutes of CPU on a slower machine, and
-judged that row: 3, 2 and 6 wrong decisions, listed.
-`signoff/rectifier.limits.toml` and
+1.8 V and 70 C), with 30 fixed-seed mismatch samples where matching matters, and holds each figure to the locked
+limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`, its last line, is signed off; until then it ends with
+`SIGNOFF OPEN`, and every open item stands in `signoff/pending`, which CI prints. CI (`.ci/run`) builds the logic,
+runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the wall and CPU time of each, and
+fails on `SIGNOFF FAIL`. On this 8-core machine the clean-clone CI on 145dda1 took 110.9 minutes of wall time and
+870.7 minutes of CPU, over the 60 minutes and 400 minutes of CPU that the architecture's Simulation cost section aims
+at; the run-cost row of `signoff/pending` says why. `signoff/rectifier.limits.toml` and
 `signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose configurations come with the layout.
 
-## Layout of the repository
+## Repository
 
 | folder | contents |
 |---|---|
 | circuits/ | one hand-written ngspice subcircuit a block, and the top level `jalrectune.sp` |
 | rtl/ | the search logic in SystemVerilog and its d_cosim wrapper |
 | benches/ | plain ngspice decks of the sign-off configuration |
-| jalrectune/ | Python: command benches, measurements, `gmid`, `sweep` and `search` |
+| jalrectune/ | Python: command benches, measurements, `gmid`, `sweep`, `search`, `inject` and `results` (the table above) |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | pytest tests; `tests/cases/` holds the test inputs written here |
-| doc/ | the design review table and notes on each design failure met so far |
+| doc/ | the design review table and a note on each design failure |

@@ -66,6 +66,8 @@ Trials on single samples outside the command did no better. With `gminsteps` and
 
 In the present bench the one wrong clamp reads high, which is the safe side for the clamp row, but in attempt 3 they read low. The row stays on the pending list with the figures of attempt 5.
 
+**A row judged at tt alone.** The project's CI on 4c387d0 failed on the pending row of limiter_sweep_vs_ramp, with nothing failing under it. The row had `samples = 30` but no `corners`, and the sign-off command runs a row's mismatch samples at the typical corner unless the row names its corners, so the run judged only the 30 samples at tt, all within 0.95 mV. The row now names tt, ss_cold and ff_hot, as the onset and clamp rows do, and the limiter bench already runs its samples at all three for them, so no run is added. On 4c387d0 the bench read 18.64 mV in sample 27 at ss_cold again (`signoff sim signoff/jalrectune.toml limiter --corner ss_cold -j 2`).
+
 ## Results (schematic)
 
 | figure | tt | ss_cold | ff_hot | limit |

@@ -79,7 +79,17 @@ CI on 9684e93 spent about 36 and 27 minutes on them, with the same figures (no r
 The bench's `cpu_minutes` and the search and carry benches' CPU figures now come from the operating system's account
 of each ngspice process (`os.wait4`), not from ngspice's analysis time.
 
-## CI runs before this note's last changes
+**Result on 145dda1.** The clean-clone CI on 145dda1 ended `SIGNOFF OPEN` after 110.9 minutes of wall time and
+870.7 minutes of CPU on this machine. The whole circuit now has 731 MOSFETs with the frugal monitor back. The search
+bench set the length: its three 6.25 us runs started 12 to 21 minutes in and took 68.6, 69.7 and 71.1 minutes of CPU,
+where the run at tt took 42.4 with fewer runs beside it; the start-up runs from 0.6 V took 39.8 and 39.6 minutes at tt
+(3.5 us to 1.266 V), 28.9 and 29.3 at ff_hot (stopped at 1.3 V after 2.57 us) and 10.9 and 10.6 at ss_cold (stalled at
+1 us), and those from zero 15.5 to 15.7 (stalled at 1.5 us). The project's CI record gives 66.3 minutes of wall time for
+4c387d0, whose benches are the same, on its own machine. Both are over the aim of 60 minutes and 400 minutes of CPU,
+so the run-cost row stays in the pending list after the three attempts above (trtol kept at 7 with the slow mode in
+its own deck, start-up runs that stop once they stall, and bypass, not kept).
+
+## CI runs
 
 | commit | wall | CPU | what set it |
 |---|---|---|---|
@@ -91,3 +101,5 @@ of each ngspice process (`os.wait4`), not from ngspice's analysis time.
 | 0629c62 | 119.7 min | 790 min | SIGNOFF FAIL on the monitor ramp's second pulse (see the note on that latch flip) |
 | 9684e93 | 89.4 min | 681 min | trtol kept at 7; the fast-mode detector row not judged |
 | 0dfaa76 | 102.9 min | 798 min | the same circuits on a slower machine |
+| 4c387d0 | 66.3 min (the project's CI record) | not in the part of its log kept | frugal monitor, start-up runs that stop once stalled; SIGNOFF FAIL on a pending row with nothing under it (see the note on the limiter under the macro's loads) |
+| 145dda1 | 110.9 min (sign-off 110.3) | 870.7 min | SIGNOFF OPEN; search runs 68.6 to 71.1 CPU-minutes each with eight to seventeen runs on the cores, the search bench the last to end |
