@@ -4,9 +4,10 @@
 
 prints a Markdown table with a line for each [[spec]] row of signoff/jalrectune.toml and of the limits file it
 includes, the included rows first: the limit, the figure at tt, ss_cold and ff_hot, the source (schematic or
-extracted, as values.csv names the netlist) and RUN with the row's bench; a row of the project's own is marked (own). A row with no figure in values.csv says so.
-The state is met or unmet against the row's limits over every value printed, with stretch and pending added where
-the row is one. The table in README.md was written by this command from the clean-clone CI run and pasted in.
+extracted, as values.csv names the netlist) and RUN with the row's bench; a row of the project's own is marked (own).
+A row with no figure in values.csv says so. The state is met or unmet against the row's limits over every value
+printed, with stretch and pending added where the row is one. The table in README.md was written by this command from
+the clean-clone CI run and pasted in.
 """
 
 import csv

@@ -175,9 +175,10 @@ limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`, its last line, 
 `SIGNOFF OPEN`, and every open item stands in `signoff/pending`, which CI prints. CI (`.ci/run`) builds the logic,
 runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the wall and CPU time of each, and
 fails on `SIGNOFF FAIL`. On this 8-core machine the clean-clone CI on 145dda1 took 110.9 minutes of wall time and
-870.7 minutes of CPU, over the 60 minutes and 400 minutes of CPU that the architecture's Simulation cost section aims
-at; the run-cost row of `signoff/pending` says why. `signoff/rectifier.limits.toml` and
-`signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose configurations come with the layout.
+870.7 minutes of CPU (115.8 and 908.2 on 5afbe4a, with the same figures), over the 60 minutes and 400 minutes of CPU
+that the architecture's Simulation cost section aims at; the run-cost row of `signoff/pending` says why.
+`signoff/rectifier.limits.toml` and `signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose
+configurations come with the layout.
 
 ## Repository
 

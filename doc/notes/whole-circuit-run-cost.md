@@ -87,7 +87,9 @@ where the run at tt took 42.4 with fewer runs beside it; the start-up runs from 
 1 us), and those from zero 15.5 to 15.7 (stalled at 1.5 us). The project's CI record gives 66.3 minutes of wall time for
 4c387d0, whose benches are the same, on its own machine. Both are over the aim of 60 minutes and 400 minutes of CPU,
 so the run-cost row stays in the pending list after the three attempts above (trtol kept at 7 with the slow mode in
-its own deck, start-up runs that stop once they stall, and bypass, not kept).
+its own deck, start-up runs that stop once they stall, and bypass, not kept). The clean-clone CI on 5afbe4a, whose
+circuits and benches are those of 145dda1, gave the same figures in 115.8 minutes and 908.2 minutes of CPU; its
+search bench ended about 10 minutes before the time-out of 60 minutes with patience 2, so the bench now has 90.
 
 ## CI runs
 
@@ -103,3 +105,4 @@ its own deck, start-up runs that stop once they stall, and bypass, not kept).
 | 0dfaa76 | 102.9 min | 798 min | the same circuits on a slower machine |
 | 4c387d0 | 66.3 min (the project's CI record) | not in the part of its log kept | frugal monitor, start-up runs that stop once stalled; SIGNOFF FAIL on a pending row with nothing under it (see the note on the limiter under the macro's loads) |
 | 145dda1 | 110.9 min (sign-off 110.3) | 870.7 min | SIGNOFF OPEN; search runs 68.6 to 71.1 CPU-minutes each with eight to seventeen runs on the cores, the search bench the last to end |
+| 5afbe4a | 115.8 min (sign-off 114.7) | 908.2 min | SIGNOFF OPEN with the same figures; the search bench ended about 10 minutes before its 120-minute time-out, which is now 180 |
