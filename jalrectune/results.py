@@ -1,16 +1,17 @@
-"""README results table from a sign-off run's values.csv.
+"""README results table from a sign-off run's folder.
 
-    python3 -m jalrectune.results build/signoff/jalrectune/spec/values.csv RUN
+    python3 -m jalrectune.results build/signoff/jalrectune RUN
 
 prints a Markdown table with a line for each [[spec]] row of signoff/jalrectune.toml and of the limits file it
-includes, the included rows first: the limit, the figure at tt, ss_cold and ff_hot, the source (schematic or
-extracted, as values.csv names the netlist) and RUN with the row's bench; a row of the project's own is marked (own).
-A row with no figure in values.csv says so. The state is met or unmet against the row's limits over every value
-printed, with stretch and pending added where the row is one. The table in README.md was written by this command from
-the clean-clone CI run and pasted in.
+includes, the included rows first: the limit, the figure at tt, ss_cold and ff_hot from spec/values.csv, the source
+(schematic or extracted, as values.csv names the netlist), RUN with the row's bench, and the state that the sign-off
+run gave the row in report.json (met or unmet, with pending where the row is listed, and stretch for a stretch row,
+whose state the run gives in a note). A row of the project's own is marked (own); a row with no figure says so. The
+table in README.md was written by this command from the clean-clone CI run and pasted in.
 """
 
 import csv
+import json
 import re
 import sys
 import tomllib
@@ -18,10 +19,11 @@ from collections import defaultdict
 from pathlib import Path
 
 CONFIG = Path("signoff/jalrectune.toml")
-PENDING = Path("signoff/pending")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 # a deck that includes the block's schematic itself, not the sign-off command's netlist, is "configured" there
 SOURCES = {"configured": "schematic, included by the deck"}
+VERDICTS = {"pass": "met", "fail": "unmet"}
+STRETCH = {"met": "met", "missed": "unmet", "not measured": "not measured"}
 
 
 class ResultsError(Exception):
@@ -78,40 +80,34 @@ def figure(numbers):
     return f"{low:.4g} to {high:.4g}"
 
 
-def judge(row, numbers):
-    """met or unmet against the row's limits over every printed value, extremes of 3 sigma included."""
-    if not numbers:
-        return "no figure"
-    if "min" not in row and "max" not in row:
-        return "printed"
-    low_ok = "min" not in row or min(numbers) >= row["min"]
-    high_ok = "max" not in row or max(numbers) <= row["max"]
-    return "met" if low_ok and high_ok else "unmet"
-
-
-def pending_rows(path):
-    listed = set()
-    for line in path.read_text().splitlines():
-        match = re.match(r"jalrectune:spec:(\S+)", line)
+def states(path):
+    """{row: state} as the sign-off run's report.json gives it, stretch rows from its notes."""
+    spec = json.loads(path.read_text())["checks"]["spec"]
+    found = {}
+    for item in spec["items"]:
+        if item["status"] not in VERDICTS:
+            raise ResultsError(f"unknown status {item['status']!r} of row {item['name']}")
+        found[item["name"]] = VERDICTS[item["status"]] + (", pending" if item.get("pending") else "")
+    for note in spec["notes"]:
+        match = re.match(r"stretch row (\S+), (met|missed|not measured)\b", note)
         if match:
-            listed.add(match.group(1))
-    return listed
+            found[match.group(1)] = STRETCH[match.group(2)] + ", stretch"
+    return found
 
 
-def table(values_path, run):
-    found, netlists = values(values_path)
-    listed = pending_rows(PENDING)
+def table(folder, run):
+    found, netlists = values(folder / "spec" / "values.csv")
+    verdicts = states(folder / "report.json")
     lines = ["| row | limit | tt | ss_cold | ff_hot | source | run | state |", "|---|---|---|---|---|---|---|---|"]
     for row in rows(CONFIG):
         name = row["name"]
+        if name not in verdicts:
+            raise ResultsError(f"the sign-off run gives row {name} no state")
         bench = row["figure"].split(".")[0]
         figures = [figure(found[name][corner]) if name in found else "-" for corner in CORNERS]
         source = ", ".join(sorted(SOURCES.get(net, net) for net in netlists[name])) if name in netlists else "no figure"
-        state = judge(row, [value for corner in CORNERS for value in found[name][corner]] if name in found else [])
-        if row.get("stretch"):
-            state += ", stretch"
-        if name in listed:
-            state += ", pending"
+        # a row the run could not measure reads "no figure" in place of its verdict
+        state = verdicts[name] if name in found else ", ".join(["no figure", *verdicts[name].split(", ")[1:]])
         label = f"{name} (own)" if row["own"] else name
         lines.append(f"| {label} | {limit(row)} | {' | '.join(figures)} | {source} | {run}, {bench} | {state} |")
     return "\n".join(lines)
@@ -123,7 +119,7 @@ def main(argv):
         return 2
     try:
         print(table(Path(argv[1]), argv[2]))
-    except (OSError, KeyError, ValueError, ResultsError, tomllib.TOMLDecodeError) as error:
+    except (OSError, KeyError, ValueError, ResultsError, tomllib.TOMLDecodeError, json.JSONDecodeError) as error:
         print(f"results: {error}", file=sys.stderr)
         return 1
     return 0

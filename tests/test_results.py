@@ -1,10 +1,33 @@
+import json
+import shutil
 from pathlib import Path
 
 import pytest
 
 from jalrectune import results
 
-CASE = Path(__file__).parent / "cases" / "results_values.csv"
+VALUES = Path(__file__).parent / "cases" / "results" / "spec" / "values.csv"
+
+
+def report(leave_out=()):
+    """A sign-off report for every row of the configuration: harvest fails, pce fails under a pending row, and each
+    stretch row is not measured."""
+    items, notes = [], []
+    for row in results.rows(results.CONFIG):
+        if row.get("stretch"):
+            notes.append(f"stretch row {row['name']}, not measured: a test case")
+        elif row["name"] not in leave_out:
+            item = {"name": row["name"], "status": "fail" if row["name"] in ("harvest", "pce") else "pass"}
+            items.append(item | ({"pending": "a test case"} if row["name"] == "pce" else {}))
+    return {"checks": {"spec": {"items": items, "notes": notes}}}
+
+
+@pytest.fixture
+def case(tmp_path):
+    (tmp_path / "spec").mkdir()
+    shutil.copy(VALUES, tmp_path / "spec" / "values.csv")
+    (tmp_path / "report.json").write_text(json.dumps(report()))
+    return tmp_path
 
 
 def line(text, name):
@@ -12,8 +35,8 @@ def line(text, name):
     return [cell.strip() for cell in found.strip("|").split("|")]
 
 
-def test_every_corner_and_a_miss_are_printed():
-    text = results.table(CASE, "CI on abc")
+def test_every_corner_and_a_miss_are_printed(case):
+    text = results.table(case, "CI on abc")
     harvest = line(text, "harvest")
     assert harvest[1] == ">= 1.2 uA"
     assert harvest[2:5] == ["6.12", "1.1", "9.5"]
@@ -25,18 +48,24 @@ def test_every_corner_and_a_miss_are_printed():
     assert onset[7] == "met"
 
 
-def test_own_rows_are_marked_and_the_specification_rows_are_not():
-    text = results.table(CASE, "x")
+def test_own_rows_are_marked_and_the_specification_rows_are_not(case):
+    text = results.table(case, "x")
     assert "| slope_draw (own) |" in text
     assert "| harvest |" in text
 
 
-def test_a_row_without_figure_is_not_called_met():
-    assert line(results.table(CASE, "x"), "pce")[7].startswith("no figure")
+def test_a_row_without_figure_is_not_called_met(case):
+    assert line(results.table(case, "x"), "pce")[7] == "no figure, pending"
+    assert line(results.table(case, "x"), "low_power")[7] == "no figure, stretch"
 
 
-def test_an_unknown_place_fails(tmp_path):
-    bad = tmp_path / "values.csv"
-    bad.write_text("row,where,value,unit,netlist\nharvest,nokit,1,uA,schematic\n")
+def test_an_unknown_place_fails(case):
+    (case / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nharvest,nokit,1,uA,schematic\n")
     with pytest.raises(results.ResultsError):
-        results.table(bad, "x")
+        results.table(case, "x")
+
+
+def test_a_row_the_report_leaves_out_fails(case):
+    (case / "report.json").write_text(json.dumps(report(leave_out=("search",))))
+    with pytest.raises(results.ResultsError):
+        results.table(case, "x")

@@ -98,13 +98,13 @@ the others are the specification's.
 | slope_start_delay (own) | >= 25 ns | 30.81 | 37.32 | 24.91 | schematic | CI, slope_detector | unmet, pending |
 | slope_ready_capacitance (own) | <= 1 pF | 34.51 | 37.37 | 30.97 | schematic | CI, slope_ready | unmet, pending |
 
-The state is judged against the row's limit over every figure printed; "pending" rows stand in `signoff/pending` with
-their reasons, and "stretch" rows gate nothing. Mismatch rows give the range of 3 sigma about the mean, or of every
-sample where each must hold; the flip-point bench (slope_offset) prints a flip point beyond its 400 uV ladder as
-1000 uV. The slope_noise figures add to the hold nodes' `.noise` the share network's kT/C and a hand estimate of the
-StrongARM's first phase (2 mV rms at its input), as the bench's comments give them. A search that has not settled
-within the twelve steps it runs reads 13. The table was written by
-`python3 -m jalrectune.results build/signoff/jalrectune/spec/values.csv CI` from that run and pasted in.
+The state is the one the sign-off run gave the row; "pending" rows stand in `signoff/pending` with their reasons, and
+"stretch" rows gate nothing. Mismatch rows give the range of 3 sigma about the mean, or of every sample where each
+must hold; the flip-point bench (slope_offset) prints a flip point beyond its 400 uV ladder as 1000 uV. The
+slope_noise figures add to the hold nodes' `.noise` the share network's kT/C and a hand estimate of the StrongARM's
+first phase (2 mV rms at its input), as the bench's comments give them. A search that has not settled within the
+twelve steps it runs reads 13. The table was written by `python3 -m jalrectune.results build/signoff/jalrectune CI`
+from that run's figures and the states its report gives, and pasted in.
 
 ## Getting started
 
