@@ -82,7 +82,8 @@ of each ngspice process (`os.wait4`), not from ngspice's analysis time.
 **Result on 145dda1.** The clean-clone CI on 145dda1 ended `SIGNOFF OPEN` after 110.9 minutes of wall time and
 870.7 minutes of CPU on this machine. The whole circuit now has 731 MOSFETs with the frugal monitor back. The search
 bench set the length: its three 6.25 us runs started 12 to 21 minutes in and took 68.6, 69.7 and 71.1 minutes of CPU,
-where the run at tt took 42.4 with fewer runs beside it; the start-up runs from 0.6 V took 39.8 and 39.6 minutes at tt
+where the run at tt took 42.4 with fewer runs beside it (`signoff sim signoff/jalrectune.toml search --corner
+tt` on d35cc01); the start-up runs from 0.6 V took 39.8 and 39.6 minutes at tt
 (3.5 us to 1.266 V), 28.9 and 29.3 at ff_hot (stopped at 1.3 V after 2.57 us) and 10.9 and 10.6 at ss_cold (stalled at
 1 us), and those from zero 15.5 to 15.7 (stalled at 1.5 us). The project's CI record gives 66.3 minutes of wall time for
 4c387d0, whose benches are the same, on its own machine. Both are over the aim of 60 minutes and 400 minutes of CPU,
