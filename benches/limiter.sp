@@ -13,8 +13,8 @@ xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 
 * storage is forced through vforce; the divider current is metered apart in vsense
 * The ramp is for the check against the sweep. It rises from zero, settles the
-* divider at 1.70 V and then climbs at 25 mV/s from 1.78 V.
-vforce vs 0 dc 1.7 pwl(0 0 100u 1.7 0.3 1.7 0.5 1.78 8.5 1.98)
+* divider at 1.70 V and then climbs at 10 mV/s from 1.78 V.
+vforce vs 0 dc 1.7 pwl(0 0 100u 1.7 0.3 1.7 0.5 1.78 20.5 1.98)
 vpin vs vstore dc 0
 vsense vs sense dc 0
 xdut vstore sense vref ibias clamp half 0 limiter
@@ -46,7 +46,7 @@ cidle2 clamp2 0 2f
 * node nd low and the footer off, which moves the clamp by up to 85 mV, and the
 * ramp check below is there to catch that.
 .nodeset v(xdut.n3)=1.275 v(half)=0.85 v(xdut.tap)=0.425 v(xdut.out)=0 v(xdut.lvl)=0
-.nodeset v(xdut.fn)=1.7 v(xdut.fh)=1.7 v(clamp)=0 v(xdut.lo)=0 v(xdut.nd)=1.7
+.nodeset v(xdut.fn)=1.7 v(xdut.a)=0 v(xdut.b)=1.7 v(clamp)=0 v(xdut.lo)=0 v(xdut.nd)=1.7
 .nodeset v(xidle1.n3)=0.9 v(half1)=0.6 v(xidle1.tap)=0.3 v(xidle1.out)=0 v(clamp1)=0
 .nodeset v(xidle1.fn)=1.2 v(xidle1.lo)=0 v(xidle1.nd)=1.2
 .nodeset v(xidle2.out)=0 v(clamp2)=0 v(xidle2.lo)=0
@@ -57,11 +57,11 @@ set num_threads=1
 * onset and clamp on a slow ramp
 * Both are read again in a run from zero with no operating point, as a check
 * on the sweep. The ramp runs first, so that nothing from the sweep carries
-* into it. The OTA lags the ramp by about 35 ms, so the ramp reads about 1 mV
+* into it. The OTA lags the ramp by about 100 ms, so the ramp reads about 1 mV
 * high.
 let onset_ramp_v = -1
 let clamp_ramp_v = -1
-tran 1m 8.5 uic
+tran 1m 20.5 uic
 let ipin_ramp = i(vpin)
 meas tran iq_ramp find ipin_ramp at=0.29
 let ishunt_ramp = ipin_ramp - iq_ramp

@@ -37,20 +37,25 @@ xlh half vref vstore 0 poweron_sense
 * The operating point starts from a high flag. A flag resting mid-level, with
 * the next stage's crowbar current taking the feed, is a second solution that
 * the hysteresis makes unstable, and the AC analysis must not start from it.
-* The flag's input and the shunt gate are set as well, because with the
-* footer in place the 10 uA cases still reached the mid-level state from
-* the flag alone.
-.nodeset v(clamp)=1.9 v(xdut.fn)=0 v(xdut.out)=0.6
+* Nodesets alone still reached it in some cases, so each operating point is
+* first solved with fn tied low through rhold and then solved again from
+* there with rhold open. A case that still ends mid-level is a wrong
+* operating point, and its margin is printed as -999 so that the row fails.
+rhold xdut.fn 0 1
+.nodeset v(clamp)=1.9 v(xdut.fn)=0 v(xdut.out)=0.6 v(clamp_b)=0
 
 .control
 set num_threads=1
 set units=degree
 let worst = 1000
+let flag_mid = 0
 
 * The source resistance is set twice from the solved storage voltage, so that
 * the shunt carries its nominal current at every corner. The 1 Mohm load and
 * about 6 nA of quiescent draw are added to it.
-foreach ishunt 100n 10u 100u
+* The currents are spaced about two to a decade, because with large storage
+* the margin dips near a microampere, between the points of a coarser grid.
+foreach ishunt 100n 150n 300n 1u 3u 10u 30u 100u
   foreach cs 20p 250p 10n 450n
     alter cstore c = $cs
     let vguess = 1.855
@@ -58,12 +63,23 @@ foreach ishunt 100n 10u 100u
     while pass < 3
       let rs = (2.6 - vguess) / ($ishunt + vguess / 1meg + 6n)
       alter rsrc r = $&rs
+      alter rhold r = 1
+      op
+      alter rhold r = 1e15
       op
       let vguess = v(vstore)
       let pass = pass + 1
     end
     let vstore_dc = v(vstore)
     echo "vstore_{$ishunt}_{$cs} = $&vstore_dc"
+    let const.flag_mid = 0
+    if v(clamp) > 0.1
+      if v(clamp) < v(vstore) - 0.1
+        let const.flag_mid = 1
+      end
+    end
+    let clamp_dc = v(clamp)
+    echo "clamp_{$ishunt}_{$cs} = $&clamp_dc"
 
     ac dec 40 1m 1g
     let loop = -v(vstore) / v(sense)
@@ -76,7 +92,12 @@ foreach ishunt 100n 10u 100u
       meas ac pc find phase at=fc
       let pm = 180 + pc
     end
+    if flag_mid > 0
+      echo "flag mid-level at {$ishunt} and {$cs}"
+      let pm = -999
+    end
     echo "pm_{$ishunt}_{$cs} = $&pm"
+    echo "fc_{$ishunt}_{$cs} = $&fc"
     if pm < worst
       let const.worst = pm
     end

@@ -32,9 +32,19 @@ xm2 out vref cs sense sky130_fd_pr__pfet_01v8 w=140 l=0.35 ad=40.6 as=40.6 pd=28
 xm3 mir mir vss vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ WL 40 um2, 0.75 mV load sigma
 xm4 out mir vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 ps=70.58 $ 12% narrower, cancels the systematic offset
 
-* Gate follows sense through xcf above about 100 Hz, so the loop sees a flat
-* gain of 0.95 there and the OTA only integrates the slow error.
+* compensation
+* From storage to the gate the gain falls from about 12 at DC to 0.97 above
+* 1 kHz, where the gate follows sense through xcf. In a single step that fall
+* lags by up to 59 degrees, and with large storage near 1 uA the loop crosses
+* over inside it. xcz and xrz put a shelf of 2 to 3 between about 5 and 30 Hz
+* into the fall, which holds the lag to 48 degrees. xrz is a weak-inversion
+* pfet at zero drain bias, so its resistance and the OTA's gm both follow the
+* bias current and the thermal voltage.
 xcf out sense sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 20 times the gate and drain load on out, bottom plate on sense
+xcz out zn sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, twice xcf, sets the shelf's width
+xrz zn pz sense sense sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.5 to 2.4 Gohm over the corners
+xpz pz pz sense sense sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 160 times the squares of xrz, both wide enough to scale by W/L
+xbz pz ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 nA copy of ibias, five times as long as xb0
 
 * shunt
 xsh vstore out foot vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA at 0.72 V gate at ss_cold, 90 pA off at ff_hot
@@ -63,15 +73,27 @@ xm6 lvl mir vss vss sky130_fd_pr__nfet_01v8 w=24.8 l=1 ad=7.19 as=7.19 pd=50.18 
 xft foot lvl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 10 mV at 100 uA, small gate so lvl can open it within 0.1 us
 
 * clamp flag
-* The flag has hysteresis (up at about 1.3 uA, down at 0.6 uA) because a flag
-* resting mid-level lets the next stage's crowbar current act as a second
-* shunt, and the loop can settle there.
+* fn compares the shunt's replica with 10 nA, and xfs adds 5 nA to the
+* replica's side once the flag is up, so it rises at about 1.25 uA and falls
+* at 0.57 uA (tt). Just below either level fn rests between the rails. An
+* inverter on fn would then draw from storage under the gate's control through
+* xrep, a second shunt inside the loop, so the first stage is starved to 5 nA.
+* Its slow rise would hold the next input mid-rail, and that crowbar current
+* can pull 20 pF of storage down far enough to clear the flag again. So the
+* second stage is starved to 60 nA, and xfs, driven from a, snaps the flag
+* over before that stage conducts.
 xrep fn out foot vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ about 1/95 of the shunt, under the footer with it
-xfr fn pb vstore vstore sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 nA pull-up sets the 0.5 uA flag level
-xfh fh pb vstore vstore sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ second 5 nA, only while clamp is low
-xfs fn clamp fh vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch for the hysteresis
-xfn clamp fn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel limits crossover current
-xfp clamp fn vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ long channel limits crossover current
+xfr fn pb vstore vstore sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ 10 nA pull-up sets the upper level
+xfs fn a fk vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ switch for the hysteresis
+xfk fk ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 5 nA copy of ibias sets the lower level
+xfn a fn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ long channel keeps the gate load on fn small
+xfp a fn fs vstore sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xfc fs pb vstore vstore sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ 5 nA limit while fn rests
+xgp b a vstore vstore sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, a rises on 5 nA
+xgn b a gs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ small gate, a rises on 5 nA
+xgc gs ibias vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 60 nA limit while a rises
+xhp clamp b vstore vstore sky130_fd_pr__pfet_01v8 w=0.84 l=2 ad=0.24 as=0.24 pd=2.26 ps=2.26 $ edges of 10 to 20 ns into the next stage
+xhn clamp b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42 $ edges of 10 to 20 ns into the next stage
 
 * bottom plates to substrate
 * The kit's MIM model has no plate-to-substrate term, so each bottom plate
@@ -81,6 +103,10 @@ cb3 half vss 30f
 cb2 tap vss 27f
 cbf sense vss 150f
 cblo lo vss 4f
+* xcz sits over a met2 plate on sense, so that the gate keeps its share of a
+* storage step. Its bottom plate's estimate is met3 over met2 (86 aF/um2 in
+* the kit's Magic technology file) and goes to sense.
+cbz zn sense 430f
 
 * wire loads
 cw1 n3 vss 2f
@@ -93,8 +119,14 @@ cw7 out vss 3f
 cw8 lo vss 1f
 cw9 nd vss 1f
 cw10 fn vss 1f
-cw11 fh vss 1f
+cw11 a vss 1f
 cw12 lvl vss 1f
 cw13 foot vss 2f
+cw14 zn vss 2f
+cw15 pz vss 1f
+cw16 fs vss 1f
+cw17 b vss 1f
+cw18 gs vss 1f
+cw19 fk vss 1f
 
 .ends limiter

@@ -3,11 +3,12 @@
     python3 -m jalrectune.results build/signoff/jalrectune RUN
 
 prints a Markdown table with a line for each [[spec]] row of signoff/jalrectune.toml and of the limits file it
-includes, the included rows first: the limit, the figure at tt, ss_cold and ff_hot from spec/values.csv, the source
-(schematic or extracted, as values.csv names the netlist), RUN with the row's bench, and the state that the sign-off
-run gave the row in report.json (met or unmet, with pending where the row is listed, and stretch for a stretch row,
-whose state the run gives in a note). A row of the project's own is marked (own); a row with no figure says so. The
-table in README.md was written by this command from the clean-clone CI run and pasted in.
+includes, the included rows first: the limit (with the range that a worst-case figure covers), the figure at tt,
+ss_cold and ff_hot from spec/values.csv, the source (schematic or extracted, as values.csv names the netlist), RUN with
+the row's bench, and the state that the sign-off run gave the row in report.json (met or unmet, with pending where
+the row is listed, and stretch for a stretch row, whose state the run gives in a note). A row of the project's own is
+marked (own); a row with no figure says so. The table in README.md was written by this command from the clean-clone
+CI run and pasted in.
 """
 
 import csv
@@ -23,6 +24,8 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 # a deck that includes the block's schematic itself, not the sign-off command's netlist, is "configured" there
 SOURCES = {"configured": "schematic, included by the deck"}
 VERDICTS = {"pass": "met", "fail": "unmet"}
+# where a figure is the worst over a range that the limit alone does not show
+RANGES = {"limiter_stability": "worst over 100 nA to 100 uA and 20 pF to 450 nF"}
 STRETCH = {"met": "met", "missed": "unmet", "not measured": "not measured"}
 
 
@@ -55,6 +58,8 @@ def limit(row):
         raise ResultsError(f"row {row['name']} has no limit")
     if "samples" in row:
         text += f", {row.get('statistic', 'every one')} of {row['samples']} samples"
+    if row["name"] in RANGES:
+        text += f", {RANGES[row['name']]}"
     return text
 
 

@@ -48,6 +48,12 @@ def test_every_corner_and_a_miss_are_printed(case):
     assert onset[7] == "met"
 
 
+def test_a_worst_case_row_names_its_range(case):
+    assert line(results.table(case, "x"), "limiter_stability")[1] == (
+        ">= 45 deg, worst over 100 nA to 100 uA and 20 pF to 450 nF")
+    assert line(results.table(case, "x"), "limiter_clamp")[1] == "<= 1.95 V, 3sigma of 30 samples"
+
+
 def test_own_rows_are_marked_and_the_specification_rows_are_not(case):
     text = results.table(case, "x")
     assert "| slope_draw (own) |" in text
