@@ -74,7 +74,7 @@ xft foot lvl vss vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 
 
 * clamp flag
 * fn compares the shunt's replica with 10 nA, and xfs adds 5 nA to the
-* replica's side once the flag is up, so it rises at about 1.25 uA and falls
+* replica's side once the flag is up, so it rises at about 1.1 uA and falls
 * at 0.57 uA (tt). Just below either level fn rests between the rails. An
 * inverter on fn would then draw from storage under the gate's control through
 * xrep, a second shunt inside the loop, so the first stage is starved to 5 nA.

@@ -228,3 +228,8 @@ Results are from the schematic.
      - None yet: the noise row, the draw row or the hold scheme has to change.
      - By hand, in the third-cut note. Open with the noise and draw rows.
 
+   * - 43
+     - Grid missed the limiter's dip, 36 degrees at 1 uA and 450 nF; at ff_hot the flag inverter was a second shunt.
+     - major
+     - Gain shelf, starved three-stage flag (loop-margin note).
+     - Full-grid limiter_loop on be22a94: 58.9, 58.0, 57.7 degrees.

@@ -92,6 +92,14 @@ its own deck, start-up runs that stop once they stall, and bypass, not kept). Th
 circuits and benches are those of 145dda1, gave the same figures in 115.8 minutes and 908.2 minutes of CPU; its
 search bench ended about 10 minutes before the time-out of 60 minutes with patience 2, so the bench now has 90.
 
+**Result on be22a94.** The clean-clone CI on be22a94, with the limiter's compensation shelf and three-stage flag (740
+MOSFETs), ended `SIGNOFF OPEN` after 61.9 minutes of wall time and 482.7 minutes of CPU, with three short limiter
+runs beside it for a few minutes and nothing else. Its search runs took 29.5, 27.9 and 30.2 minutes of CPU at tt, ss_cold and ff_hot, the start-up runs from
+0.6 V 17.5 and 17.5 at tt, 6.0 and 6.1 at ss_cold and 13.2 and 12.7 at ff_hot, and those from zero 8.0 to 8.4. The
+search and start-up figures are those of 145dda1, with less than half the CPU time, so on this machine a run's CPU time
+depends on how many runs share the cores, and a CPU figure holds only for the load it was taken under. Both totals
+are still over the aim.
+
 ## CI runs
 
 | commit | wall | CPU | what set it |
@@ -107,3 +115,4 @@ search bench ended about 10 minutes before the time-out of 60 minutes with patie
 | 4c387d0 | 66.3 min (the project's CI record) | not in the part of its log kept | frugal monitor, start-up runs that stop once stalled; SIGNOFF FAIL on a pending row with nothing under it (see the note on the limiter under the macro's loads) |
 | 145dda1 | 110.9 min (sign-off 110.3) | 870.7 min | SIGNOFF OPEN; search runs 68.6 to 71.1 CPU-minutes each with eight to seventeen runs on the cores, the search bench the last to end |
 | 5afbe4a | 115.8 min (sign-off 114.7) | 908.2 min | SIGNOFF OPEN with the same figures; the search bench ended about 10 minutes before its 120-minute time-out, which is now 180 |
+| be22a94 | 61.9 min (sign-off 61.1) | 482.7 min | SIGNOFF OPEN; limiter shelf and three-stage flag; little else running on the machine |
