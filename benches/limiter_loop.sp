@@ -12,14 +12,16 @@ xpmo2 pdet pmir pmo vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.
 .ends poweron_sense
 
 * Storage is fed by a Thevenin stand-in for the rectifier (2.6 V behind a
-* resistance chosen for each shunt current) and the 1 Mohm user load. The
-* rectifier is what feeds storage, so this source and not an ideal current is
-* the right one for the loop. The injected source sits between vstore and
-* sense, where the divider input is far stiffer than the storage node, so
+* resistance chosen for each shunt current). The rectifier is what feeds
+* storage, so this source and not an ideal current is the right one for the
+* loop. The grid runs twice: with storage unloaded, as when its load sleeps,
+* and with a 1 Mohm user load, whose conductance lifts the phase near the
+* crossover. The injected source sits between vstore and sense, where the
+* divider input is far stiffer than the storage node, so
 * T = -v(vstore)/v(sense).
 vsrc src 0 dc 2.6
 rsrc src vstore 378k
-rload vstore 0 1meg
+rload vstore 0 1e12
 cstore vstore 0 20p
 vinj sense vstore dc 0 ac 1
 xdut vstore sense vref ibias clamp half 0 limiter
@@ -49,57 +51,68 @@ set num_threads=1
 set units=degree
 let worst = 1000
 let flag_mid = 0
+let rl = 1e12
 
 * The source resistance is set twice from the solved storage voltage, so that
-* the shunt carries its nominal current at every corner. The 1 Mohm load and
-* about 6 nA of quiescent draw are added to it.
+* the shunt carries its nominal current at every corner. The load's current
+* and about 6 nA of quiescent draw are added to it.
 * The currents are spaced about two to a decade, because with large storage
 * the margin dips near a microampere, between the points of a coarser grid.
-foreach ishunt 100n 150n 300n 1u 3u 10u 30u 100u
-  foreach cs 20p 250p 10n 450n
-    alter cstore c = $cs
-    let vguess = 1.855
-    let pass = 0
-    while pass < 3
-      let rs = (2.6 - vguess) / ($ishunt + vguess / 1meg + 6n)
-      alter rsrc r = $&rs
-      alter rhold r = 1
-      op
-      alter rhold r = 1e15
-      op
-      let vguess = v(vstore)
-      let pass = pass + 1
-    end
-    let vstore_dc = v(vstore)
-    echo "vstore_{$ishunt}_{$cs} = $&vstore_dc"
-    let const.flag_mid = 0
-    if v(clamp) > 0.1
-      if v(clamp) < v(vstore) - 0.1
-        let const.flag_mid = 1
+* 1e12 ohm stands for no load.
+foreach rlv 1e12 1meg
+  let const.rl = $rlv
+  if rl > 1e9
+    set load = unloaded
+  else
+    set load = loaded
+  end
+  alter rload r = $&rl
+  foreach ishunt 100n 150n 300n 1u 3u 10u 30u 100u
+    foreach cs 20p 250p 10n 450n
+      alter cstore c = $cs
+      let vguess = 1.855
+      let pass = 0
+      while pass < 3
+        let rs = (2.6 - vguess) / ($ishunt + vguess / rl + 6n)
+        alter rsrc r = $&rs
+        alter rhold r = 1
+        op
+        alter rhold r = 1e15
+        op
+        let vguess = v(vstore)
+        let pass = pass + 1
       end
-    end
-    let clamp_dc = v(clamp)
-    echo "clamp_{$ishunt}_{$cs} = $&clamp_dc"
+      let vstore_dc = v(vstore)
+      echo "vstore_{$load}_{$ishunt}_{$cs} = $&vstore_dc"
+      let const.flag_mid = 0
+      if v(clamp) > 0.1
+        if v(clamp) < v(vstore) - 0.1
+          let const.flag_mid = 1
+        end
+      end
+      let clamp_dc = v(clamp)
+      echo "clamp_{$load}_{$ishunt}_{$cs} = $&clamp_dc"
 
-    ac dec 40 1m 1g
-    let loop = -v(vstore) / v(sense)
-    let mag = db(loop)
-    let phase = cph(loop)
-    let fc = -1
-    meas ac fc when mag=0 fall=1
-    let pm = -999
-    if fc > 0
-      meas ac pc find phase at=fc
-      let pm = 180 + pc
-    end
-    if flag_mid > 0
-      echo "flag mid-level at {$ishunt} and {$cs}"
+      ac dec 40 1m 1g
+      let loop = -v(vstore) / v(sense)
+      let mag = db(loop)
+      let phase = cph(loop)
+      let fc = -1
+      meas ac fc when mag=0 fall=1
       let pm = -999
-    end
-    echo "pm_{$ishunt}_{$cs} = $&pm"
-    echo "fc_{$ishunt}_{$cs} = $&fc"
-    if pm < worst
-      let const.worst = pm
+      if fc > 0
+        meas ac pc find phase at=fc
+        let pm = 180 + pc
+      end
+      if flag_mid > 0
+        echo "flag mid-level at {$ishunt} and {$cs}, load {$load}"
+        let pm = -999
+      end
+      echo "pm_{$load}_{$ishunt}_{$cs} = $&pm"
+      echo "fc_{$load}_{$ishunt}_{$cs} = $&fc"
+      if pm < worst
+        let const.worst = pm
+      end
     end
   end
 end
