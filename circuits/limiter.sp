@@ -35,16 +35,19 @@ xm4 out mir vss vss sky130_fd_pr__nfet_01v8 w=35 l=1 ad=10.15 as=10.15 pd=70.58 
 * compensation
 * From storage to the gate the gain falls from about 12 at DC to 0.97 above
 * 1 kHz, where the gate follows sense through xcf. In a single step that fall
-* lags by up to 59 degrees, and with large storage near 1 uA the loop crosses
-* over inside it. xcz and xrz put a shelf of 2 to 3 between about 5 and 30 Hz
-* into the fall, which holds the lag to 48 degrees. xrz is a weak-inversion
-* pfet at zero drain bias, so its resistance and the OTA's gm both follow the
-* bias current and the thermal voltage.
+* lags by up to 59 degrees, and with large storage the loop crosses over
+* inside it, near 4 Hz at 100 nA into 450 nF and near 40 Hz at 3 uA. xcz and
+* xrz put a shelf between about 3 and 20 Hz into the fall, which holds the
+* lag to 39 to 42 degrees over the corners. Unloaded storage is a pure
+* integrator there, and the margin is 90 degrees less the lag at the
+* crossover, about 52 degrees at worst over the corners. xrz is a
+* weak-inversion pfet at zero drain bias, so its resistance and the OTA's gm
+* both follow the bias current and the thermal voltage.
 xcf out sense sky130_fd_pr__cap_mim_m3_1 w=50 l=50 $ 5 pF, 20 times the gate and drain load on out, bottom plate on sense
-xcz out zn sky130_fd_pr__cap_mim_m3_1 w=71 l=71 $ 10 pF, twice xcf, sets the shelf's width
-xrz zn pz sense sense sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 1.5 to 2.4 Gohm over the corners
+xcz out zn sky130_fd_pr__cap_mim_m3_1 w=87 l=87 $ 15 pF, three times xcf, sets the shelf's width and with xrz brings its low end to 3 to 5 Hz
+xrz zn pz sense sense sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 2.4, 2.0 and 3.2 Gohm at tt, ss_cold and ff_hot
 xpz pz pz sense sense sky130_fd_pr__pfet_01v8 w=80 l=2 ad=23.2 as=23.2 pd=160.58 ps=160.58 $ 160 times the squares of xrz, both wide enough to scale by W/L
-xbz pz ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1.5 nA copy of ibias, five times as long as xb0
+xbz pz ibias vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 1.1 nA copy of ibias, sets xrz
 
 * shunt
 xsh vstore out foot vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 ad=11.6 as=11.6 pd=80.58 ps=80.58 $ 100 uA at 0.72 V gate at ss_cold, 90 pA off at ff_hot
@@ -105,8 +108,8 @@ cbf sense vss 150f
 cblo lo vss 4f
 * xcz sits over a met2 plate on sense, so that the gate keeps its share of a
 * storage step. Its bottom plate's estimate is met3 over met2 (86 aF/um2 in
-* the kit's Magic technology file) and goes to sense.
-cbz zn sense 430f
+* the kit's Magic technology file, over 87 by 87 um) and goes to sense.
+cbz zn sense 650f
 
 * wire loads
 cw1 n3 vss 2f

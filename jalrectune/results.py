@@ -25,7 +25,7 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 SOURCES = {"configured": "schematic, included by the deck"}
 VERDICTS = {"pass": "met", "fail": "unmet"}
 # where a figure is the worst over a range that the limit alone does not show
-RANGES = {"limiter_stability": "worst over 100 nA to 100 uA and 20 pF to 450 nF"}
+RANGES = {"limiter_stability": "worst over 100 nA to 100 uA and 20 pF to 450 nF, storage unloaded and under 1 Mohm"}
 STRETCH = {"met": "met", "missed": "unmet", "not measured": "not measured"}
 
 

@@ -50,7 +50,7 @@ def test_every_corner_and_a_miss_are_printed(case):
 
 def test_a_worst_case_row_names_its_range(case):
     assert line(results.table(case, "x"), "limiter_stability")[1] == (
-        ">= 45 deg, worst over 100 nA to 100 uA and 20 pF to 450 nF")
+        ">= 45 deg, worst over 100 nA to 100 uA and 20 pF to 450 nF, storage unloaded and under 1 Mohm")
     assert line(results.table(case, "x"), "limiter_clamp")[1] == "<= 1.95 V, 3sigma of 30 samples"
 
 
