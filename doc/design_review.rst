@@ -5,7 +5,7 @@ The plan was read against the specification before design work, and each fault f
 case, how bad it is, what was changed, and the test or run that covers it. Findings 1 to 10 came from the first
 reading. Findings 11 and 12 came from a second reading of the plan and were worked through by the shortest simulation
 that shows them. Findings 13 to 21 came from a reading of the first whole circuit, its netlists, benches and
-waveforms at tt, and from its first sign-off runs with the mismatch rows judged. Findings 22 to 25 came from sign-off runs at the corners, 26 to 31 from a reading of the cold-start plan, 32 to 40 from a reading of the landed whole circuit on a mismatched die, and 41 and 42 from building the third-cut detector. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
+waveforms at tt, and from its first sign-off runs with the mismatch rows judged. Findings 22 to 25 came from sign-off runs at the corners, 26 to 31 from a reading of the cold-start plan, 32 to 40 from a reading of the landed whole circuit on a mismatched die, 41 and 42 from building the third-cut detector, and 43 and 44 from the limiter loop's stability runs. "Not run yet" means the test exists only as a plan, usually because it belongs to the corner work.
 Results are from the schematic.
 
 .. list-table::
@@ -233,3 +233,8 @@ Results are from the schematic.
      - major
      - Gain shelf, starved three-stage flag (loop-margin note).
      - Full-grid limiter_loop on be22a94: 58.9, 58.0, 57.7 degrees.
+   * - 44
+     - Unloaded, 100 nA into 450 nF crossed over below the limiter's shelf: 43.3 degrees at ss_cold.
+     - major
+     - 15 pF `xcz`, 1.1 nA `xrz` bias (unloaded-loop note).
+     - limiter_loop, both grids, on ee5be00: 53.1, 52.4, 52.5 degrees.

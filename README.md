@@ -39,7 +39,7 @@ tried is in the note on it.
 
 Every figure is from the schematic (hand-written SPICE with estimated wire loads) in ngspice 45 on the kit's models.
 None is from an extracted layout, and the envelope model is not built yet. "CI" is the clean-clone `.ci/run` on
-be22a94, whose folders under `build/signoff/` keep each bench's decks and logs; the bench is named in the row, and
+ee5be00, whose folders under `build/signoff/` keep each bench's decks and logs; the bench is named in the row, and
 `signoff sim signoff/jalrectune.toml BENCH --corner CORNER` runs it alone. Rows marked "own" are the project's own;
 the others are the specification's.
 
@@ -54,14 +54,14 @@ the others are the specification's.
 | whole_typical | <= 10 steps | 6 | - | - | schematic | CI, search | met |
 | startup_release | >= 1 | 0 | 0 | 0 | schematic | CI, startup | unmet, pending |
 | startup_quiet | <= 0 steps | 0 | 0 | 0 | schematic | CI, startup | met |
-| monitor_rise_1v4 | -50 to 50 mV, 3sigma of 30 samples | -19.39 to 1.095 | -15.02 to 5.62 | -24.38 to -4.187 | schematic | CI, monitor | met |
+| monitor_rise_1v4 | -50 to 50 mV, 3sigma of 30 samples | -19.46 to 1.094 | -15.02 to 5.62 | -24.58 to -3.953 | schematic | CI, monitor | met |
 | monitor_fall_1v1 | -50 to 50 mV, 3sigma of 30 samples | -11.01 to 5.813 | -7.46 to 9.027 | -14.84 to 2.305 | schematic | CI, monitor | met |
-| monitor_rise_1v7 | -50 to 50 mV, 3sigma of 30 samples | -23.78 to 0.9765 | -18.5 to 6.234 | -29.89 to -5.442 | schematic | CI, monitor | met |
-| monitor_fall_1v3 | -50 to 50 mV, 3sigma of 30 samples | -17.05 to 2.485 | -12.75 to 6.55 | -21.66 to -2.076 | schematic | CI, monitor | met |
+| monitor_rise_1v7 | -50 to 50 mV, 3sigma of 30 samples | -23.72 to 0.8572 | -18.5 to 6.234 | -29.68 to -5.358 | schematic | CI, monitor | met |
+| monitor_fall_1v3 | -50 to 50 mV, 3sigma of 30 samples | -17.19 to 2.355 | -12.75 to 6.55 | -21.66 to -2.076 | schematic | CI, monitor | met |
 | limiter_onset | 1.8 to 1.9 V, 3sigma of 30 samples | 1.834 to 1.869 | 1.833 to 1.867 | 1.845 to 1.88 | schematic | CI, limiter | met |
 | limiter_clamp | <= 1.95 V, 3sigma of 30 samples | 1.861 to 1.895 | 1.828 to 1.921 | 1.879 to 1.914 | schematic | CI, limiter | met |
-| limiter_stability | >= 45 deg, worst over 100 nA to 100 uA and 20 pF to 450 nF | 58.93 | 58 | 57.73 | schematic | CI, limiter_loop | met |
-| standby_power | <= 100 nW | 22.88 | - | - | schematic | CI, standby | met |
+| limiter_stability | >= 45 deg, worst over 100 nA to 100 uA and 20 pF to 450 nF, storage unloaded and under 1 Mohm | 53.08 | 52.4 | 52.54 | schematic | CI, limiter_loop | met |
+| standby_power | <= 100 nW | 22.39 | - | - | schematic | CI, standby | met |
 | model_agreement | <= 10 % | - | - | - | no figure | CI, model | no figure, pending |
 | logic_bench | <= 0 | - | - | - | no figure | CI, logic_bench | no figure, pending |
 | logic_reset | <= 0 | - | - | - | no figure | CI, logic_reset | no figure, pending |
@@ -73,18 +73,18 @@ the others are the specification's.
 | logic_leakage | printed | - | - | - | no figure | CI, logic_flow | no figure, stretch |
 | reverse_leakage | <= 2 nA | 2.092 | 0.5069 | 8.403 | schematic | CI, leakage | unmet, stretch |
 | low_power | >= 1 uA | 1.221 | - | - | schematic | CI, low_power | met, stretch |
-| limiter_fast_charge_20p (own) | <= 1.95 V | 1.879 | 1.918 | 1.844 | schematic | CI, limiter_transient | met |
-| limiter_fast_charge_250p (own) | <= 1.95 V | 1.888 | 1.902 | 1.839 | schematic | CI, limiter_transient | met |
-| limiter_below_onset (own) | <= 50 nA | 13.91 | 6.955 | 15.57 | schematic | CI, limiter_transient | met |
-| limiter_feed_step (own) | <= 1.95 V | 2.186 | 2.158 | 2.295 | schematic | CI, limiter_transient | unmet, pending |
-| limiter_sweep_vs_ramp (own) | <= 3 mV, every one of 30 samples | 0.878 to 1.115 | 0.981 to 66.15 | 0.755 to 0.94 | schematic | CI, limiter | unmet, pending |
+| limiter_fast_charge_20p (own) | <= 1.95 V | 1.878 | 1.915 | 1.838 | schematic | CI, limiter_transient | met |
+| limiter_fast_charge_250p (own) | <= 1.95 V | 1.888 | 1.902 | 1.838 | schematic | CI, limiter_transient | met |
+| limiter_below_onset (own) | <= 50 nA | 14.06 | 7.293 | 15.65 | schematic | CI, limiter_transient | met |
+| limiter_feed_step (own) | <= 1.95 V | 2.185 | 2.158 | 2.295 | schematic | CI, limiter_transient | unmet, pending |
+| limiter_sweep_vs_ramp (own) | <= 3 mV, every one of 30 samples | 1.167 to 1.478 | 1.3 to 65.8 | 1.001 to 1.244 | schematic | CI, limiter | unmet, pending |
 | monitor_ramp_one_release (own) | 1 to 1 | 1 | 1 | 1 | schematic | CI, monitor_ramp | met |
 | monitor_ramp_no_early_release (own) | <= 0 | 0 | 0 | 0 | schematic | CI, monitor_ramp | met |
-| monitor_draw (own) | <= 1 uA | 0.5948 | 0.6501 | 0.5816 | schematic | CI, monitor_draw | met |
+| monitor_draw (own) | <= 1 uA | 0.5948 | 0.6501 | 0.5815 | schematic | CI, monitor_draw | met |
 | monitor_draw_before_release (own) | <= 0.1 uA | 0.00201 | 0.0003091 | 0.01384 | schematic | CI, monitor_draw | met |
 | monitor_idle_before_release (own) | <= 20 mV | -1.823e-05 | 0.001688 | 2.912e-06 | schematic | CI, monitor_draw | met |
-| monitor_window_charge (own) | <= 12 fC | 0.3115 | 0.2871 | 1.147 | schematic | CI, monitor_draw | met |
-| carry_apparent_rise (own) | <= 50 uV | 117.8 | 57.41 | 20.35 | schematic | CI, carry | unmet, pending |
+| monitor_window_charge (own) | <= 12 fC | 0.3115 | 0.2871 | 1.145 | schematic | CI, monitor_draw | met |
+| carry_apparent_rise (own) | <= 50 uV | 118.2 | 56.78 | 18.99 | schematic | CI, carry | unmet, pending |
 | startup_no_early_release (own) | <= 0 | 0 | 0 | 0 | schematic | CI, startup | met |
 | slope_decisions (own) | <= 0 | 3 | 2 | 6 | schematic | CI, slope_detector | unmet, pending |
 | slope_droop (own) | <= 100 uV | 44.63 | 63.68 | 936.7 | schematic | CI, slope_slow | unmet, pending |
@@ -102,12 +102,13 @@ The state is the one the sign-off run gave the row; "pending" rows stand in `sig
 "stretch" rows gate nothing. Mismatch rows give the range of 3 sigma about the mean, or of every sample where each
 must hold; the flip-point bench (slope_offset) prints a flip point beyond its 400 uV ladder as 1000 uV. The
 slope_noise figures add to the hold nodes' `.noise` the share network's kT/C and a hand estimate of the StrongARM's
-first phase (2 mV rms at its input), as the bench's comments give them. The stability figure is the worst of 32
-cases (100 nA, 150 nA, 300 nA, 1, 3, 10, 30 and 100 uA of shunt current against 20 pF, 250 pF, 10 nF and 450 nF), and
-it falls at 450 nF at every corner (1 uA at tt, 150 nA at ss_cold, 3 uA at ff_hot). The clamp's range at ss_cold takes
-in two samples whose DC sweep reached its first point only through ngspice's transient fallback and read the clamp
-66 mV high and 15 mV low against a slow ramp (limiter_sweep_vs_ramp). A search that has not
-settled within the twelve steps it runs reads 13. The table was written by
+first phase (2 mV rms at its input), as the bench's comments give them. The stability figure is the worst of 64 cases
+(100 nA, 150 nA, 300 nA, 1, 3, 10, 30 and 100 uA of shunt current against 20 pF, 250 pF, 10 nF and 450 nF, each with
+storage unloaded and under a 1 Mohm load), and it falls with storage unloaded and 450 nF at every corner (1 uA at tt,
+100 nA at ss_cold, 1 uA at ff_hot); under the load the worst are 56.51, 56.78 and 55.46 degrees. The clamp's range at
+ss_cold takes in two samples whose DC sweep reached its first point only through ngspice's transient fallback and read
+the clamp 66 mV high and 15 mV low against a slow ramp (limiter_sweep_vs_ramp). A search that has not settled within
+the twelve steps it runs reads 13. The table was written by
 `python3 -m jalrectune.results build/signoff/jalrectune CI` from that run's figures and the states its report gives,
 and pasted in.
 
@@ -179,9 +180,9 @@ benches of `signoff/jalrectune.toml` at the three corners (tt at 1.2 V and 27 C,
 limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`, its last line, is signed off; until then it ends with
 `SIGNOFF OPEN`, and every open item stands in `signoff/pending`, which CI prints. CI (`.ci/run`) builds the logic,
 runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the wall and CPU time of each, and
-fails on `SIGNOFF FAIL`. On this 8-core machine the clean-clone CI on be22a94 took 61.9 minutes of wall time and
-482.7 minutes of CPU, over the 60 minutes and 400 minutes of CPU that the architecture's Simulation cost section aims
-at; the run-cost row of `signoff/pending` says why.
+fails on `SIGNOFF FAIL`. On this 8-core machine the clean-clone CI on ee5be00 took 67.2 minutes of wall time, and its
+sign-off run 66.6 minutes and 520.5 minutes of CPU, over the 60 minutes and 400 minutes of CPU that the architecture's
+Simulation cost section aims at; the run-cost row of `signoff/pending` says why.
 `signoff/rectifier.limits.toml` and `signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose
 configurations come with the layout.
 

@@ -116,3 +116,4 @@ are still over the aim.
 | 145dda1 | 110.9 min (sign-off 110.3) | 870.7 min | SIGNOFF OPEN; search runs 68.6 to 71.1 CPU-minutes each with eight to seventeen runs on the cores, the search bench the last to end |
 | 5afbe4a | 115.8 min (sign-off 114.7) | 908.2 min | SIGNOFF OPEN with the same figures; the search bench ended about 10 minutes before its 120-minute time-out, which is now 180 |
 | be22a94 | 61.9 min (sign-off 61.1) | 482.7 min | SIGNOFF OPEN; limiter shelf and three-stage flag; little else running on the machine |
+| ee5be00 | 67.2 min (sign-off 66.6) | 520.5 min (sign-off) | SIGNOFF OPEN; limiter shelf widened; search runs 40.2 to 41.3 CPU-minutes each, with no other run started on the machine |
