@@ -180,9 +180,10 @@ benches of `signoff/jalrectune.toml` at the three corners (tt at 1.2 V and 27 C,
 limits in `signoff/jalrectune.limits.toml`. Only `SIGNOFF PASS`, its last line, is signed off; until then it ends with
 `SIGNOFF OPEN`, and every open item stands in `signoff/pending`, which CI prints. CI (`.ci/run`) builds the logic,
 runs `make test`, then `signoff run` on every configuration in `signoff/`, prints the wall and CPU time of each, and
-fails on `SIGNOFF FAIL`. On this 8-core machine the clean-clone CI on ee5be00 took 67.2 minutes of wall time, and its
-sign-off run 66.6 minutes and 520.5 minutes of CPU, over the 60 minutes and 400 minutes of CPU that the architecture's
-Simulation cost section aims at; the run-cost row of `signoff/pending` says why.
+fails on `SIGNOFF FAIL`. On an 8-core machine the clean-clone CI on f092239 took 85.7 minutes of wall time, and its
+sign-off run 84.8 minutes and 666.0 minutes of user CPU (the same circuits on ee5be00 took 67.2, 66.6 and 520.5 on an
+earlier machine of the same kind), over the 60 minutes and 400 minutes of CPU that the architecture's Simulation cost
+section aims at; the run-cost row of `signoff/pending` says why.
 `signoff/rectifier.limits.toml` and `signoff/bank_unit.limits.toml` are the locked rows of the drawn blocks, whose
 configurations come with the layout.
 

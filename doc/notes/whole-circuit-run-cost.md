@@ -117,3 +117,5 @@ are still over the aim.
 | 5afbe4a | 115.8 min (sign-off 114.7) | 908.2 min | SIGNOFF OPEN with the same figures; the search bench ended about 10 minutes before its 120-minute time-out, which is now 180 |
 | be22a94 | 61.9 min (sign-off 61.1) | 482.7 min | SIGNOFF OPEN; limiter shelf and three-stage flag; little else running on the machine |
 | ee5be00 | 67.2 min (sign-off 66.6) | 520.5 min (sign-off) | SIGNOFF OPEN; limiter shelf widened; search runs 40.2 to 41.3 CPU-minutes each, with no other run started on the machine |
+| f092239 | 63.6 min (sign-off 62.9) | 495.6 min (sign-off) | SIGNOFF OPEN; the circuits of ee5be00, documents only |
+| f092239 | 85.7 min (sign-off 84.8) | 666.0 min (sign-off, user) | the same commit on a new machine of the same kind, with no other run started on it; load average 10 to 11; search runs 62.2 to 66.5 minutes of ngspice's total analysis time each |
